@@ -1,0 +1,31 @@
+CELLS := lna_cg lna_cs lna_sum lna_trim lna_buf lna_bias
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := hg lp tran iip3 trim pins_open
+
+.PHONY: all netlists test signoff tt clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt and .ends lines; they are restored so
+# that the decks and the top level can instantiate each cell.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+tt: netlists
+	@for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; signoff sim signoff/peak_null.toml $$bench --corner tt || exit 1; done
+
+clean:
+	rm -rf build

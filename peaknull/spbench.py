@@ -1,0 +1,171 @@
+"""S-parameter and noise bench of the whole amplifier, one mode, all eight codes."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rf, spice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "top" / "peak_null.spice"
+BAND = (2e9, 6e9)
+STABILITY = (0.1e9, 20e9)
+STABILITY_STOP = 2.12e10  # the 40-a-decade grid from 0.1 GHz steps over 20 GHz to 21.1 GHz
+TEST_FREQUENCY = 4e9
+NODES = ("v(xdut.d1)", "v(xdut.d2)", "v(xdut.sum)")
+SPARAMS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+CODES = range(8)
+
+
+def deck(mode, header, netlist, temp):
+    """The bench deck: the part between 50-ohm ports, and a control block over all codes.
+
+    One netlist serves both .sp and .noise. For .sp the ports carry 50 ohm and the
+    series resistors are 1 mohm; for .noise the ports are 1 mohm and the series
+    resistors 50 ohm, the source held at 290 K by dtemp and the load noiseless.
+    """
+    mode_level = 1 if mode == "hg" else 0
+    lines = [
+        f"* peak-null {mode} bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{TOP}"',
+        ".param zport=50 rseries=1m ain=1 atest=0 b0=0 b1=0 b2=1",
+        "",
+        "* SUPPLY, REFERENCE, PINS",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 50u",
+        f"vmode nmode 0 {{{mode_level}*vdd}}",
+        "rmode nmode mode 1k",
+        "vc0 nc0 0 {b0*vdd}",
+        "rc0 nc0 code0 1k",
+        "vc1 nc1 0 {b1*vdd}",
+        "rc1 nc1 code1 1k",
+        "vc2 nc2 0 {b2*vdd}",
+        "rc2 nc2 code2 1k",
+        "",
+        "* PART",
+        "xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null",
+        "cpadin rfin 0 100f",
+        "cpadout rfout 0 100f",
+        "",
+        "* PORTS",
+        "vin src 0 dc 0 ac {ain} portnum 1 z0 {zport}",
+        f"rsource src rfin {{rseries}} dtemp={16.85 - temp:.4f}",
+        "rload rfout load {rseries} noisy=0",
+        "vout load 0 dc 0 ac 0 portnum 2 z0 {zport}",
+        "",
+        "* TEST CURRENT ACROSS M1",
+        "itest xdut.d1 rfin dc 0 ac {atest}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=10",
+    ]
+    for code in CODES:
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        nodes = " ".join(NODES)
+        lines += [
+            f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
+            "alterparam zport=50", "alterparam rseries=1m", "alterparam ain=1", "alterparam atest=0",
+            "reset",
+            f"sp dec 40 {STABILITY[0]:g} {STABILITY_STOP:g}",
+            f"wrdata stability_{code}.txt {' '.join(SPARAMS)}",
+            f"sp lin 81 {BAND[0]:g} {BAND[1]:g}",
+            f"wrdata band_{code}.txt {' '.join(SPARAMS)}",
+            f"ac lin 1 {TEST_FREQUENCY:g} {TEST_FREQUENCY:g}",
+            f"wrdata signal_{code}.txt {nodes}",
+            "alterparam ain=0", "alterparam atest=1",
+            "reset",
+            f"ac lin 1 {TEST_FREQUENCY:g} {TEST_FREQUENCY:g}",
+            f"wrdata test_{code}.txt {nodes}",
+            "alterparam zport=1m", "alterparam rseries=50", "alterparam ain=1", "alterparam atest=0",
+            "reset",
+            f"noise v(rfout) vin lin 81 {BAND[0]:g} {BAND[1]:g}",
+            "setplot previous",
+            f"wrdata noise_{code}.txt inoise_spectrum",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sparameters(table):
+    s = np.empty((len(table["frequency"]), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = (table[name] for name in SPARAMS)
+    return s
+
+
+def code_figures(folder, code):
+    """Band, stability, noise and cancellation figures of one code."""
+    band = spice.read_wrdata(folder / f"band_{code}.txt", SPARAMS)
+    stability = spice.read_wrdata(folder / f"stability_{code}.txt", SPARAMS)
+    signal = spice.read_wrdata(folder / f"signal_{code}.txt", NODES)
+    test = spice.read_wrdata(folder / f"test_{code}.txt", NODES)
+    noise = spice.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
+
+    k, delta = rf.rollett(sparameters(stability))
+    nf = rf.noise_figure_db(noise["inoise_spectrum"])
+    ratio = trim.rho(*(test[node][0] for node in NODES), *(signal[node][0] for node in NODES))
+    return {
+        "s21_min_db": rf.worst(band["frequency"], rf.db20(band["s_2_1"]), *BAND, "min")[0],
+        "s11_max_db": rf.worst(band["frequency"], rf.db20(band["s_1_1"]), *BAND, "max")[0],
+        "nf_max_db": rf.worst(noise["frequency"], nf, *BAND, "max")[0],
+        "nf_4g_db": float(np.interp(TEST_FREQUENCY, noise["frequency"], nf)),
+        "k_min": rf.worst(stability["frequency"], k, *STABILITY, "min")[0],
+        "delta_max": rf.worst(stability["frequency"], delta, *STABILITY, "max")[0],
+        "rho": ratio,
+    }
+
+
+def summary(per_code):
+    """The bench's figures: the code with the residue nearest zero, and k and delta over all codes."""
+    picked = trim.pick_code({code: 1 - figures["rho"] for code, figures in per_code.items()})
+    chosen = per_code[picked]
+    return {
+        "s21_min_db": chosen["s21_min_db"],
+        "s11_max_db": chosen["s11_max_db"],
+        "nf_max_db": chosen["nf_max_db"],
+        "nf_untrimmed_max_db": per_code[trim.UNTRIMMED_CODE]["nf_max_db"],
+        "nf_4g_db": chosen["nf_4g_db"],
+        "code": picked,
+        "rho": chosen["rho"].real,
+        "k_min": min(figures["k_min"] for figures in per_code.values()),
+        "delta_max": max(figures["delta_max"] for figures in per_code.values()),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("hg", "lp"))
+    parser.add_argument("--minutes", type=float, default=20)
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as problem:
+        sys.exit(f"spbench: sign-off environment incomplete: {problem}")
+
+    path = folder / f"{arguments.mode}.sp"
+    path.write_text(deck(arguments.mode, header, netlist, temp))
+    try:
+        spice.run(path, folder, arguments.minutes)
+        per_code = {code: code_figures(folder, code) for code in CODES}
+        figures = summary(per_code)
+    except (RuntimeError, ValueError) as problem:
+        sys.exit(f"spbench: {problem}")
+
+    for code, each in per_code.items():
+        print(f"rho_code{code} = {each['rho'].real:.4f}")
+    for name, value in figures.items():
+        digits = 4 if name in ("k_min", "delta_max", "rho") else 3
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.{digits}f}")
+
+
+if __name__ == "__main__":
+    main()

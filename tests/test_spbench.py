@@ -1,0 +1,70 @@
+import re
+
+import pytest
+
+from peaknull import spbench
+
+
+def figures(rho, k=2.0, delta=0.5, nf=3.0):
+    return {"s21_min_db": 14.0, "s11_max_db": -12.0, "nf_max_db": nf, "nf_4g_db": nf - 0.5,
+            "k_min": k, "delta_max": delta, "rho": complex(rho)}
+
+
+def per_code(rhos, **columns):
+    return {code: figures(rho, **{name: values[code] for name, values in columns.items()})
+            for code, rho in enumerate(rhos)}
+
+
+# CODE PICK
+def test_pick_follows_residue_not_noise():
+    rhos = [0.70, 0.80, 0.90, 0.97, 1.08, 1.15, 1.20, 1.30]
+    noise = [3.6, 3.5, 3.4, 3.3, 3.2, 3.1, 3.0, 2.9]
+    result = spbench.summary(per_code(rhos, nf=noise))
+    assert result["code"] == 3
+    assert result["nf_max_db"] == pytest.approx(3.3)
+    assert result["nf_untrimmed_max_db"] == pytest.approx(3.2)
+    assert result["rho"] == pytest.approx(0.97)
+
+
+def test_pick_in_reverse_order():
+    rhos = [1.30, 1.20, 1.15, 1.08, 0.97, 0.90, 0.80, 0.70]
+    assert spbench.summary(per_code(rhos))["code"] == 4
+
+
+def test_pick_uses_complex_residue():
+    rhos = [0.9 - 0.4j, 0.95 - 0.05j, 1.0 - 0.3j, 1.2, 1.3, 1.4, 1.5, 1.6]
+    assert spbench.summary(per_code(rhos))["code"] == 1
+
+
+# WORST OVER CODES
+@pytest.mark.parametrize("order", [1, -1])
+def test_k_and_delta_worst_over_all_codes(order):
+    k = [3.0, 2.5, 2.0, 1.5, 1.2, 1.8, 2.2, 2.9][::order]
+    delta = [0.1, 0.2, 0.3, 0.9, 0.4, 0.5, 0.6, 0.7][::order]
+    result = spbench.summary(per_code([1.0] * 8, k=k, delta=delta))
+    assert result["k_min"] == pytest.approx(1.2)
+    assert result["delta_max"] == pytest.approx(0.9)
+
+
+# DECK
+def test_source_held_at_290_kelvin():
+    hot = spbench.deck("hg", "h.spice", "n.spice", 85.0)
+    cold = spbench.deck("lp", "h.spice", "n.spice", -20.0)
+    assert re.search(r"^rsource .* dtemp=-68\.1500$", hot, re.M)
+    assert re.search(r"^rsource .* dtemp=36\.8500$", cold, re.M)
+    assert re.search(r"^rload .* noisy=0$", hot, re.M)
+
+
+def test_deck_visits_every_code_and_mode_level():
+    hg = spbench.deck("hg", "h.spice", "n.spice", 27.0)
+    lp = spbench.deck("lp", "h.spice", "n.spice", 27.0)
+    for code in range(8):
+        assert f"wrdata noise_{code}.txt" in hg
+    assert "vmode nmode 0 {1*vdd}" in hg
+    assert "vmode nmode 0 {0*vdd}" in lp
+
+
+# MISSING INPUT
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(ValueError):
+        spbench.code_figures(tmp_path, 0)

@@ -1,0 +1,24 @@
+* peak-null top level
+
+.subckt peak_null rfin rfout vdd vss iref mode code0 code1 code2
+
+* CORE
+xcg rfin d1 d2 vb1 vdd vss lna_cg
+xcs rfin d2 ld2 itrim modeb vdd vss lna_cs
+xsum d1 d2 sum vb3 vdd vss lna_sum
+xtrim vbpt code0 code1 code2 itrim vdd vss lna_trim
+
+* BUFFER AND BIAS
+xbuf sum rfout ld5 vb5 vdd vss lna_buf
+xbias iref mode modeb vbpt vb1 vb3 vb5 vdd vss lna_bias
+
+* INDUCTORS
+* Lumped, outside the drawn core. Each has Q = 10 at 4 GHz, so R = 2 pi 4 GHz L / 10.
+ls rfin nls 8.4n
+rls nls vss 21.1
+lpk2 vdd npk2 6n
+rpk2 npk2 ld2 15.1
+lpk5 vdd npk5 4n
+rpk5 npk5 ld5 10.1
+
+.ends peak_null
