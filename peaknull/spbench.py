@@ -52,11 +52,7 @@ def deck(mode, header, netlist, temp):
         "cpadin rfin 0 100f",
         "cpadout rfout 0 100f",
         "",
-        "* PORTS",
-        "vin src 0 dc 0 ac {ain} portnum 1 z0 {zport}",
-        f"rsource src rfin {{rseries}} dtemp={16.85 - temp:.4f}",
-        "rload rfout load {rseries} noisy=0",
-        "vout load 0 dc 0 ac 0 portnum 2 z0 {zport}",
+        *ports(temp),
         "",
         "* TEST CURRENT ACROSS M1",
         "itest xdut.d1 rfin dc 0 ac {atest}",
@@ -92,6 +88,17 @@ def deck(mode, header, netlist, temp):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def ports(temp):
+    """Source and load between RFIN, RFOUT and the two 50-ohm ports, for a circuit at temp (C)."""
+    return [
+        "* PORTS",
+        "vin src 0 dc 0 ac {ain} portnum 1 z0 {zport}",
+        f"rsource src rfin {{rseries}} dtemp={16.85 - temp:.4f}",
+        "rload rfout load {rseries} noisy=0",
+        "vout load 0 dc 0 ac 0 portnum 2 z0 {zport}",
+    ]
 
 
 def sparameters(table):

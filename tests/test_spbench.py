@@ -1,8 +1,11 @@
 import re
 
+import numpy as np
 import pytest
 
 from peaknull import spbench
+from peaknull.rf import noise_figure_db
+from peaknull.spice import read_wrdata, run
 
 
 def figures(rho, k=2.0, delta=0.5, nf=3.0):
@@ -68,3 +71,33 @@ def test_deck_visits_every_code_and_mode_level():
 def test_missing_output_fails(tmp_path):
     with pytest.raises(ValueError):
         spbench.code_figures(tmp_path, 0)
+
+
+# PORTS ON A KNOWN TWO-PORT
+# The bench's own source and load, in their noise setting, around a matched 3 dB pad.
+PAD = """* pad between the bench ports
+.param zport=1m rseries=50 ain=1
+.temp {celsius}
+{ports}
+r1 rfin mid 8.578643763
+r2 mid 0 141.4213562
+r3 mid rfout 8.578643763
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) vin lin 5 2G 6G
+setplot previous
+wrdata pad_noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("celsius, expected_db", [(85.0, 3.49), (-20.0, 2.73)])
+def test_bench_ports_read_a_pad(spice_folder, celsius, expected_db):
+    deck = spice_folder / "pad.sp"
+    deck.write_text(PAD.format(celsius=celsius, ports="\n".join(spbench.ports(celsius))))
+    run(deck, spice_folder, 1)
+    spectrum = read_wrdata(spice_folder / "pad_noise.txt", ["inoise_spectrum"])
+    nf = noise_figure_db(spectrum["inoise_spectrum"])
+    assert np.all(np.abs(nf - expected_db) <= 0.01)
