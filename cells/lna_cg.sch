@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=vb1}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 T {COMMON-GATE INPUT} -400 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=x}
