@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := hg lp tran iip3 trim pins_open
 
-.PHONY: all netlists test signoff tt clean
+.PHONY: all netlists test signoff tt budget clean
 
 all: netlists
 
@@ -26,6 +26,12 @@ signoff: netlists
 
 tt: netlists
 	@for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; signoff sim signoff/peak_null.toml $$bench --corner tt || exit 1; done
+
+budget: netlists
+	signoff sim signoff/peak_null.toml budget --corner tt
+	signoff sim signoff/peak_null.toml budget_lp --corner tt
+	python3 -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
+		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 
 clean:
 	rm -rf build

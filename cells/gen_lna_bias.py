@@ -26,7 +26,7 @@ class Sheet:
         self.label(top, x, y - 30); self.label("vss", x, y + 30)
         if note: self.text(note, x + 70, y - 10, 0.16)
     def wire(self, name, x, y, net):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value=5f footprint=1206 device=\"ceramic capacitor\" lvs_ignore=open}}")
+        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value=5f lvs_ignore=open}}")
         self.label(net, x, y - 30); self.label("vss", x, y + 30)
 
 N = lambda k: f"w={k}u l=4u ng={k}"          # NMOS mirror units, 1u/4u each
@@ -60,8 +60,8 @@ def build():
     x = C
     s.text("M1 REPLICA", x, -500, 0.3)
     s.text("drain1 is held at vdd - 0.17 V like the M1 drain", x, -450, 0.2)
-    s.mos("pmos","MFEED1",x,-300,"drain1","feedbias","vdd","vdd",F(42),"42 feed fingers, 141 uA with 0.17 V across them, 130 uA of it for MREP1")
-    s.mos("nmos","MREP1",x,-100,"drain1","vb1","vss","vss",REP,"one 5u/0.13u finger of M1 at 1/5 of its 0.65 mA")
+    s.mos("pmos","MFEED1",x,-300,"drain1","feedbias","vdd","vdd",F(52),"52 feed fingers, 170 uA with 0.17 V across them, 150 uA of it for MREP1")
+    s.mos("nmos","MREP1",x,-100,"drain1","vb1","vss","vss",REP,"one 5u/0.13u finger of M1 at 1/5 of its 0.75 mA")
     s.mos("pmos","MSHIFT1",x,100,"vb1","shift1","drain1","drain1","w=96u l=0.5u ng=12","common gate level shift, six times MSHIFTREF at six times its current")
     s.mos("nmos","MPULL1",x,300,"vb1","iref","vss","vss",N(6),"6 units, 21 uA through MSHIFT1, so vb1 slews 10 mV/ns into its decap and Cb")
     s.cmim("CDEC1",x,450,"vb1",18,"0.5 pF puts the loop crossover below the drain1 pole, 6 % overshoot on a current step")

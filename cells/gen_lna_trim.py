@@ -48,7 +48,7 @@ class Schematic:
 
     def wire_cap(self, name, net, value, x, y):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} "
-                          f"footprint=1206 device=\"ceramic capacitor\" lvs_ignore=open}}")
+                          f"lvs_ignore=open}}")
         self.label(net, x, y - 30)
         self.label("vss", x, y + 30)
 

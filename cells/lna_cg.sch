@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=x}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {0.65 mA for G = (1+A) gm1 of 19 to 20 mS with A near 5} 40 40 0 0 0.2 0.2 {}
+T {0.76 mA, so G = (1+A) gm1 stays above 18 mS at ss_hot} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=RL1 w=2e-6 l=1.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -180 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l6 lab=d1}

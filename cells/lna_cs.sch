@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=d2}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=g2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-T {20 units of 7.2 um: gm2 of 46 mS at 4.1 mA, A = gm2 RL2 of about 5} 40 40 0 0 0.2 0.2 {}
+T {20 units of 7.2 um at 4.2 mA (code 4, HG), for A = gm2 RL2 near 5} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 -150 0 0 {name=RL2a w=10e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 150 -180 0 0 {name=l13 lab=mid2}
 C {devices/lab_pin.sym} 150 -120 0 0 {name=l14 lab=d2}

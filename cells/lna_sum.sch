@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 120 0 1 {name=l5 lab=sum}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=g3}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {gm of 16 mS at 1.5 mA keeps the sum pole above 12 GHz} 40 160 0 0 0.2 0.2 {}
+T {1.5 mA in HG and 0.55 mA in LP set the summing-node impedance} 40 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -150 150 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 120 0 0 {name=l9 lab=g3}
 C {devices/lab_pin.sym} -150 180 0 0 {name=l10 lab=d2}

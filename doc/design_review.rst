@@ -18,10 +18,11 @@ or test that covers the finding in this project; a finding whose part is not bui
      - The d2 pole near 5 GHz and the coupling-cap dividers put S21 at 8 to 11 dB at 6 GHz and ss_hot in
        HG, about 6 dB in LP.
      - Serious
-     - Shunt peaking on RL2 (6 nH) and RD (4 nH), lumped at the top level. Coupling caps sized from the
-       measured dividers (0.89 to 0.95 at 4 GHz, tt), A taken with ro2.
-     - Rows s21_hg and s21_lp at every corner (bench hg, lp); the S21 budget in ``doc/budget.md`` (bench
-       budget).
+     - Shunt peaking on RL2 (3 nH) and RD (4 nH), lumped at the top level. Coupling caps sized from the
+       measured dividers (0.90 to 0.95, tt), A taken with ro2. HG meets 12 dB at every corner; LP does
+       not yet, and stands in ``signoff/pending`` with three recorded attempts.
+     - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
+       (benches budget, budget_lp).
    * - R2
      - Noise figure at the band edges and hot corners: 5.1 to 5.7 dB in HG at ss_hot, 6.6 to 7.4 dB in LP.
      - Serious
@@ -47,7 +48,8 @@ or test that covers the finding in this project; a finding whose part is not bui
        7.8 mW at code 7.
      - Serious
      - Replicas brought within 0.1 V of their device's drain; power measured at code 7.
-     - Rows power_hg and power_lp (bench tran, code 7); the lna_cs block bench prints the M2r error.
+     - Rows power_hg and power_lp (bench tran, code 7); row replica_m2 (lna_cs block bench); the
+       lna_bias block bench prints the M1r and M5r errors (under 0.04 V at tt).
    * - R6
      - ngspice's resistor ``temp`` zeroes dtemp, and the load's noise adds to F: +0.4 dB at ss_hot,
        -0.3 dB at ss_cold.
@@ -75,7 +77,8 @@ or test that covers the finding in this project; a finding whose part is not bui
    * - R10
      - The follower's body effect leaves M3b 0.1 V above saturation at ss_cold.
      - Moderate
-     - M3a and M3b sized for at least 0.15 V of margin.
+     - M3a and M3b sized for at least 0.15 V of margin. Not met since M1 was raised to 0.76 mA: 0.087 V at
+       ss_cold, listed in ``signoff/pending``.
      - Project row sum_margin on bench blk_sum at every corner.
    * - R11
      - One code pin serves two modes, and tran changed MODE without CODE.
@@ -90,8 +93,11 @@ or test that covers the finding in this project; a finding whose part is not bui
    * - R13
      - Large gate-bias RC makes the transient set CI time.
      - Moderate
-     - Every gate-bias RC is under 20 ns (the largest is Rg2 with Cd, 19 ns); tran has a minutes bound.
-     - Bench tran (minutes = 20); the lna_bias block bench prints its settling time.
+     - Every gate-bias RC is under 20 ns (Rg2 with Cd, Rg3 with C3 and Rg5 with C5 are 19 ns). The replica
+       level shifters still take about 300 ns after power-up or a mode change, so tran opens its idle
+       windows 380 ns after each step.
+     - Bench tran (minutes = 20, about 2 minutes a corner); the lna_bias block bench prints its settling
+       time.
    * - R14
      - k and delta limits are inclusive at 1.0, so rounding could pass a tie.
      - Minor

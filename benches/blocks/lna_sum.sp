@@ -11,7 +11,7 @@ vc2 code2 0 {vdd}
 xbias iref mode modeb vbpt vb1 vb3 vb5 vdd 0 lna_bias
 
 * d1 and d2 sit at their HG levels and are fed through RL1 and RL2.
-vd1 nd1 0 dc {vdd-0.055} ac {a1}
+vd1 nd1 0 dc {vdd-0.2} ac {a1}
 rd1 nd1 d1 260
 vd2 nd2 0 dc {vdd-0.55} ac {a2}
 rd2 nd2 d2 115

@@ -1,0 +1,45 @@
+"""Types out the README's table of results from a sign-off report."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+PATTERN = re.compile(r"^(?P<value>-?[0-9.e+-]+) ?(?P<unit>[A-Za-z]*) \((?P<limit>[^)]*)\) at (?P<corner>[\w ]+?)(;|$)")
+
+
+def rows(report):
+    spec = report["checks"]["spec"]
+    for item in spec["items"]:
+        match = PATTERN.match(item["text"])
+        if match:
+            yield item["name"], f"{float(match['value']):.4g} {match['unit']}".strip(), match["limit"], match["corner"], item["status"]
+        else:
+            yield item["name"], "not measured", "", "", item["status"]
+    for note in spec.get("notes", []):
+        stretch = re.match(r"stretch row (\w+), (met|missed) on the \w+: (.*)", note)
+        if stretch and (match := PATTERN.match(stretch[3])):
+            yield (f"{stretch[1]} (stretch)", f"{float(match['value']):.4g} {match['unit']}".strip(), match["limit"],
+                   match["corner"], "pass" if stretch[2] == "met" else "fail")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        sys.exit("usage: python3 -m peaknull.results build/signoff/peak_null/report.json")
+    try:
+        report = json.loads(Path(argv[0]).read_text())
+        found = list(rows(report))
+    except (OSError, ValueError, KeyError) as problem:
+        sys.exit(f"results: {problem}")
+    notes = " ".join(report["checks"]["spec"].get("notes", []))
+    source = "schematic" if "no layout extracted" in notes else "extracted"
+    print("| row | worst figure | limit | at | source | verdict |")
+    print("|---|---|---|---|---|---|")
+    for name, value, limit, corner, status in found:
+        shown = source if limit else ""
+        print(f"| {name} | {value} | {limit} | {corner} | {shown} | {'met' if status == 'pass' else 'unmet'} |")
+
+
+if __name__ == "__main__":
+    main()

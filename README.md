@@ -22,7 +22,57 @@ that balance over process and temperature, and a MODE pin selects high gain (HG)
 
 ## Results
 
-RESULTS_TABLE
+Each figure is the worst over the five corners of the specification (tt; ss_hot and ss_cold at
+1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-seed mismatch samples at tt for
+nf_hg_mismatch, from `signoff run signoff/peak_null.toml` on the schematic. The table is typed out by
+`python3 -m peaknull.results build/signoff/peak_null/report.json` from that run's report. Rows from
+cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The core is not
+drawn yet, so no figure is extracted, and the model is not built.
+
+| row | worst figure | limit | at | source | verdict |
+|---|---|---|---|---|---|
+| s21_hg | 12.65 dB | at least 12 | ss_hot | schematic | met |
+| nf_hg | 4.554 dB | at most 5 | ff_hot | schematic | met |
+| nf_hg_mismatch | 3.821 dB | at most 5 | tt sample 11 | schematic | met |
+| s11_hg | -13.18 dB | at most -8 | ss_cold | schematic | met |
+| k_hg | 14.54 | at least 1 | ff_cold | schematic | met |
+| delta_hg | 0.5288 | at most 1 | ss_cold | schematic | met |
+| s21_lp | 3.979 dB | at least 8 | ss_hot | schematic | unmet |
+| nf_lp | 6.378 dB | at most 6.5 | ss_hot | schematic | met |
+| s11_lp | -13.72 dB | at most -8 | ss_cold | schematic | met |
+| k_lp | 24.3 | at least 1 | ff_cold | schematic | met |
+| delta_lp | 0.6036 | at most 1 | ss_hot | schematic | met |
+| power_hg | 12.67 mW | at most 14 | tt | schematic | met |
+| power_lp | 6.752 mW | at most 7 | tt | schematic | met |
+| function_tt | 16.08 dB | at least 12 | tt | schematic | met |
+| function | 14.73 dB | at least 12 | ss_hot | schematic | met |
+| quiet | 0.0003858 mV | at most 1 | ss_cold | schematic | met |
+| model_nf | not measured |  |  |  | unmet |
+| cx_max | 0.2345 pF | at most 0.45 | ff_hot | schematic | met |
+| gx_min | 18.77 mS | at least 18 | ss_hot | schematic | met |
+| replica_m2 | 0.01316 V | at most 0.1 | tt | schematic | met |
+| sum_margin | 0.08707 V | at least 0.15 | ss_cold | schematic | unmet |
+| trim_law | 0.1875 units | at most 1 | ss_cold | schematic | met |
+| trim_monotonic | 1 | at least 1 | tt | schematic | met |
+| pins_open_mode | 1 | at least 1 | tt | schematic | met |
+| pins_open_code | 4 | at least 4, at most 4 | tt | schematic | met |
+| iip3 (stretch) | -13.31 dBm | at least -8 | tt | schematic | unmet |
+| nf_4g (stretch) | 3.35 dB | at most 4 | tt | schematic | met |
+
+The noise figure is quoted after trim (at the picked code) and before it (code 4), worst over 2 to
+6 GHz, from the same run (benches hg and lp):
+
+| corner | HG code | HG rho | HG NF after / before trim | LP code | LP rho | LP NF after / before trim |
+|---|---|---|---|---|---|---|
+| tt | 3 | 0.65 | 3.72 / 3.64 dB | 7 | 0.47 | 5.23 / 5.49 dB |
+| ss_hot | 7 | 0.56 | 4.32 / 4.47 dB | 7 | 0.39 | 6.38 / 6.67 dB |
+| ss_cold | 7 | 0.59 | 3.03 / 3.17 dB | 7 | 0.42 | 4.80 / 5.06 dB |
+| ff_cold | 0 | 0.74 | 3.39 / 3.07 dB | 2 | 0.51 | 4.73 / 4.53 dB |
+| ff_hot | 1 | 0.70 | 4.55 / 4.29 dB | 7 | 0.53 | 5.69 / 5.93 dB |
+
+The pick takes the code whose cancellation residue at 4 GHz is nearest zero. The residue is set
+mostly by the phase of rho, which the code does not move, so at the fast corners the pick lowers M2's
+current and the noise figure rises (doc/failures.md).
 
 ## Ports
 
@@ -45,6 +95,19 @@ RESULTS_TABLE
 | `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches and the budget |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | budget, design review, design failures |
+
+## Not built yet
+
+These parts come later, and each stands in `signoff/pending` until it is built.
+
+- The core layout, `lna_core`. The input, cancelling and summing stages with Cb, Cd and the trim
+  switches are drawn and wired as one layout, so that the wires for `x`, d1, d2 and itrim exist. DRC,
+  LVS and extraction run on that layout whole, and hg, lp and the model simulate its extracted netlist.
+- The model. It picks the trim code at each corner and mode from block simulations, and hg and lp
+  (their mismatch samples too) are then judged at the model's code, with the transistor search's code
+  printed beside it as a check. Until then hg and lp use the transistor search.
+- The trim fault (an MSB of 4 units) and the layout fault (the substrate tie beside M2 left out), our
+  own LU.b and wide-metal spacing script, the crossings run and the datasheet.
 
 ## Running
 
