@@ -2,9 +2,10 @@ CELLS := lna_cg lna_cs lna_sum lna_trim lna_buf lna_bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := hg lp tran iip3 trim pins_open
+BENCHES := hg lp tran iip3 trim pins_open budget budget_lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all netlists test signoff tt budget clean
+.PHONY: all netlists test signoff tt corners budget clean
 
 all: netlists
 
@@ -26,6 +27,10 @@ signoff: netlists
 
 tt: netlists
 	@for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; signoff sim signoff/peak_null.toml $$bench --corner tt || exit 1; done
+
+corners: netlists
+	@for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
+		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 budget: netlists
 	signoff sim signoff/peak_null.toml budget --corner tt

@@ -50,5 +50,7 @@ let pull_code2_ua = i(Vcode2)*1e6
 let itrim_code3_ua = i(Vtrim)*1e6
 let iu_ua = (itrim_open - i(Vtrim))*1e6/2
 print pull_code0_ua pull_code1_ua pull_code2_ua itrim_code3_ua iu_ua
+let pull_max_ua = max(max(pull_code0_ua, pull_code1_ua), pull_code2_ua)
+print pull_max_ua
 .endc
 .end

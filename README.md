@@ -25,7 +25,9 @@ that balance over process and temperature, and a MODE pin selects high gain (HG)
 Each figure is the worst over the five corners of the specification (tt; ss_hot and ss_cold at
 1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-seed mismatch samples at tt for
 nf_hg_mismatch, from `signoff run signoff/peak_null.toml` on the schematic. The table is typed out by
-`python3 -m peaknull.results build/signoff/peak_null/report.json` from that run's report. Rows from
+`python3 -m peaknull.results build/signoff/peak_null/report.json` from that run's report; the rows
+replica_m1, replica_m5 and code_pulls were added after it and come from
+`signoff sim signoff/peak_null.toml blk_bias --corner tt` and the same for blk_trim at each corner. Rows from
 cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The core is not
 drawn yet, so no figure is extracted, and the model is not built.
 
@@ -51,6 +53,9 @@ drawn yet, so no figure is extracted, and the model is not built.
 | cx_max | 0.2345 pF | at most 0.45 | ff_hot | schematic | met |
 | gx_min | 18.77 mS | at least 18 | ss_hot | schematic | met |
 | replica_m2 | 0.01316 V | at most 0.1 | tt | schematic | met |
+| replica_m1 | 0.02624 V | at most 0.1 | tt | schematic | met |
+| replica_m5 | 0.003906 V | at most 0.1 | tt | schematic | met |
+| code_pulls | 1.917 uA | at most 5 | ff_cold | schematic | met |
 | sum_margin | 0.08707 V | at least 0.15 | ss_cold | schematic | unmet |
 | trim_law | 0.1875 units | at most 1 | ss_cold | schematic | met |
 | trim_monotonic | 1 | at least 1 | tt | schematic | met |
@@ -119,7 +124,9 @@ The tests, which `.ci/run` calls:
 
     make test
 
-`make signoff` runs the whole sign-off on every configuration in `signoff/`.
+`make signoff` runs the whole sign-off on every configuration in `signoff/`, `make corners` runs every
+bench (the block benches too) at each of the five corners without mismatch, and `make budget` types
+out `doc/budget.md`.
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem and the
 IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
