@@ -14,17 +14,17 @@ T {OUTPUT BUFFER} -500 -360 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C5 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=g5}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=sum}
-T {3.7 pF, so the divider onto M5 and its Miller part passes 0.93} -400 -20 0 0 0.2 0.2 {}
+T {3.7 pF, so the divider onto M5 and its Miller part passes above 0.92} -400 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 150 0 0 {name=Rg5 w=0.5e-6 l=9.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 120 0 0 {name=l3 lab=g5}
 C {devices/lab_pin.sym} -200 180 0 0 {name=l4 lab=vb5}
 T {5 kohm, 19 ns with C5} -400 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=d5}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=g5}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
-T {200 um, so 2.9 mA in HG gives a gain above 1 into 50 ohm; 1.1 mA in LP} 40 40 0 0 0.2 0.2 {}
+T {120 um: 2.9 mA in HG gives a gain above 1 into 50 ohm, and the gate loads the summing node lightly; 1.1 mA in LP} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 -150 0 0 {name=RD w=10e-6 l=2.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 150 -180 0 0 {name=l9 lab=ld5}
 C {devices/lab_pin.sym} 150 -120 0 0 {name=l10 lab=d5}

@@ -28,7 +28,7 @@ XCC5 gate5 0 cap_cmim w=44.7e-6 l=44.7e-6 m=1
 * The drains follow vdd with the drops they have at tt, as resistor loads would.
 XM1 drain1 gate1 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 m=1
 XM3B drain3 gate3 0 0 sg13_lv_nmos w=80u l=0.13u ng=16 m=1
-XM5 drain5 gate5 0 0 sg13_lv_nmos w=200u l=0.13u ng=40 m=1
+XM5 drain5 gate5 0 0 sg13_lv_nmos w=120u l=0.13u ng=24 m=1
 Vdrain1 drain1 0 dc {vdd-0.2} pwl(0 0 10n {vdd-0.2})
 Vdrain3 drain3 0 dc {vdd-0.67} pwl(0 0 10n {vdd-0.67})
 Vdrain5 drain5 0 dc {vdd-0.31} pwl(0 0 10n {vdd-0.31})

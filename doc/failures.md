@@ -60,13 +60,16 @@ These are the attempts on the row s21_lp, all at tt on the schematic, with power
 | 1 | 0.44 mA | 1.1 mA | 5.5 dB | 6.4 mW |
 | 2 | 0.72 mA | 1.7 mA | 8.3 dB | 7.5 mW |
 | 3 | 0.55 mA | 1.7 mA | 7.4 dB | 7.3 mW |
-| kept | 0.55 mA | 1.1 mA | 5.7 dB | 6.8 mW |
+| 4: M5 from 200 to 120 um | 0.55 mA | 1.1 mA | 5.6 dB | 6.7 mW |
+| kept (attempt 4) | 0.55 mA | 1.1 mA | 5.6 dB | 6.7 mW |
 
 - Cause: at 1.1 mA the buffer gains 0.6 to 0.7 into 50 ohm, and the summing node (0.55 mA into the
   200 um gate of M5) loses half its gain between 2 and 6 GHz. M2 at half current, M1 at its full
   0.76 mA (for the match) and the bias leave about 1.7 mA for both stages.
-- Status: open, listed in signoff/pending. A smaller M5 half for LP, or an LP load switch on RD like the
-  one on RL2, are the next things to try.
+- The smaller M5 gave LP nothing at equal current, but raised HG S21 at ss_hot from 12.65 to 13.0 dB,
+  so it was kept.
+- Status: open, listed in signoff/pending. An LP load switch on RD like the one on RL2, or M2 at less
+  than half current in LP with a larger RL2 step, are the next things to try.
 
 ## Summing stack headroom at ss_cold
 - Seen: once M1 ran at 0.76 mA, d1 sat 0.2 V below VDD and M3b kept only 0.087 V above saturation at
