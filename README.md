@@ -25,55 +25,53 @@ that balance over process and temperature, and a MODE pin selects high gain (HG)
 Each figure is the worst over the five corners of the specification (tt; ss_hot and ss_cold at
 1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-seed mismatch samples at tt for
 nf_hg_mismatch, from `signoff run signoff/peak_null.toml` on the schematic. The table is typed out by
-`python3 -m peaknull.results build/signoff/peak_null/report.json` from that run's report; the rows
-replica_m1, replica_m5 and code_pulls were added after it and come from
-`signoff sim signoff/peak_null.toml blk_bias --corner tt` and the same for blk_trim at each corner. Rows from
+`python3 -m peaknull.results build/signoff/peak_null/report.json` from that run's report. Rows from
 cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The core is not
 drawn yet, so no figure is extracted, and the model is not built.
 
 | row | worst figure | limit | at | source | verdict |
 |---|---|---|---|---|---|
-| s21_hg | 12.65 dB | at least 12 | ss_hot | schematic | met |
-| nf_hg | 4.554 dB | at most 5 | ff_hot | schematic | met |
-| nf_hg_mismatch | 3.821 dB | at most 5 | tt sample 11 | schematic | met |
-| s11_hg | -13.18 dB | at most -8 | ss_cold | schematic | met |
-| k_hg | 14.54 | at least 1 | ff_cold | schematic | met |
-| delta_hg | 0.5288 | at most 1 | ss_cold | schematic | met |
-| s21_lp | 3.979 dB | at least 8 | ss_hot | schematic | unmet |
-| nf_lp | 6.378 dB | at most 6.5 | ss_hot | schematic | met |
-| s11_lp | -13.72 dB | at most -8 | ss_cold | schematic | met |
-| k_lp | 24.3 | at least 1 | ff_cold | schematic | met |
-| delta_lp | 0.6036 | at most 1 | ss_hot | schematic | met |
-| power_hg | 12.67 mW | at most 14 | tt | schematic | met |
-| power_lp | 6.752 mW | at most 7 | tt | schematic | met |
-| function_tt | 16.08 dB | at least 12 | tt | schematic | met |
-| function | 14.73 dB | at least 12 | ss_hot | schematic | met |
-| quiet | 0.0003858 mV | at most 1 | ss_cold | schematic | met |
+| s21_hg | 12.98 dB | at least 12 | ss_hot | schematic | met |
+| nf_hg | 4.701 dB | at most 5 | ff_hot | schematic | met |
+| nf_hg_mismatch | 3.903 dB | at most 5 | tt sample 4 | schematic | met |
+| s11_hg | -13.05 dB | at most -8 | ss_cold | schematic | met |
+| k_hg | 15.64 | at least 1 | ff_cold | schematic | met |
+| delta_hg | 0.5328 | at most 1 | ss_hot | schematic | met |
+| s21_lp | 3.95 dB | at least 8 | ss_hot | schematic | unmet |
+| nf_lp | 6.41 dB | at most 6.5 | ss_hot | schematic | met |
+| s11_lp | -13.51 dB | at most -8 | ss_cold | schematic | met |
+| k_lp | 26.24 | at least 1 | ff_cold | schematic | met |
+| delta_lp | 0.6188 | at most 1 | ss_hot | schematic | met |
+| power_hg | 12.78 mW | at most 14 | tt | schematic | met |
+| power_lp | 6.67 mW | at most 7 | tt | schematic | met |
+| function_tt | 15.69 dB | at least 12 | tt | schematic | met |
+| function | 14.37 dB | at least 12 | ss_hot | schematic | met |
+| quiet | 0.000288 mV | at most 1 | ss_cold | schematic | met |
 | model_nf | not measured |  |  |  | unmet |
-| cx_max | 0.2345 pF | at most 0.45 | ff_hot | schematic | met |
-| gx_min | 18.77 mS | at least 18 | ss_hot | schematic | met |
+| cx_max | 0.2226 pF | at most 0.45 | ff_hot | schematic | met |
+| gx_min | 18.31 mS | at least 18 | ss_hot | schematic | met |
 | replica_m2 | 0.01316 V | at most 0.1 | tt | schematic | met |
 | replica_m1 | 0.02624 V | at most 0.1 | tt | schematic | met |
-| replica_m5 | 0.003906 V | at most 0.1 | tt | schematic | met |
+| replica_m5 | 0.003152 V | at most 0.1 | tt | schematic | met |
 | code_pulls | 1.917 uA | at most 5 | ff_cold | schematic | met |
 | sum_margin | 0.08707 V | at least 0.15 | ss_cold | schematic | unmet |
 | trim_law | 0.1875 units | at most 1 | ss_cold | schematic | met |
 | trim_monotonic | 1 | at least 1 | tt | schematic | met |
 | pins_open_mode | 1 | at least 1 | tt | schematic | met |
 | pins_open_code | 4 | at least 4, at most 4 | tt | schematic | met |
-| iip3 (stretch) | -13.31 dBm | at least -8 | tt | schematic | unmet |
-| nf_4g (stretch) | 3.35 dB | at most 4 | tt | schematic | met |
+| iip3 (stretch) | -13.16 dBm | at least -8 | tt | schematic | unmet |
+| nf_4g (stretch) | 3.435 dB | at most 4 | tt | schematic | met |
 
 The noise figure is quoted after trim (at the picked code) and before it (code 4), worst over 2 to
 6 GHz, from the same run (benches hg and lp):
 
 | corner | HG code | HG rho | HG NF after / before trim | LP code | LP rho | LP NF after / before trim |
 |---|---|---|---|---|---|---|
-| tt | 3 | 0.65 | 3.72 / 3.64 dB | 7 | 0.47 | 5.23 / 5.49 dB |
-| ss_hot | 7 | 0.56 | 4.32 / 4.47 dB | 7 | 0.39 | 6.38 / 6.67 dB |
-| ss_cold | 7 | 0.59 | 3.03 / 3.17 dB | 7 | 0.42 | 4.80 / 5.06 dB |
-| ff_cold | 0 | 0.74 | 3.39 / 3.07 dB | 2 | 0.51 | 4.73 / 4.53 dB |
-| ff_hot | 1 | 0.70 | 4.55 / 4.29 dB | 7 | 0.53 | 5.69 / 5.93 dB |
+| tt | 2 | 0.65 | 3.82 / 3.66 dB | 7 | 0.46 | 5.28 / 5.54 dB |
+| ss_hot | 7 | 0.56 | 4.31 / 4.46 dB | 7 | 0.39 | 6.41 / 6.70 dB |
+| ss_cold | 7 | 0.60 | 3.02 / 3.16 dB | 7 | 0.41 | 4.78 / 5.04 dB |
+| ff_cold | 0 | 0.74 | 3.41 / 3.09 dB | 2 | 0.51 | 4.77 / 4.58 dB |
+| ff_hot | 0 | 0.70 | 4.70 / 4.32 dB | 7 | 0.52 | 5.77 / 6.02 dB |
 
 The pick takes the code whose cancellation residue at 4 GHz is nearest zero. The residue is set
 mostly by the phase of rho, which the code does not move, so at the fast corners the pick lowers M2's
