@@ -30,8 +30,7 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 70n 20n 4p
-linearize v(rfout)
+tran 1p 70n 20n 1p
 wrdata iip3_out.txt v(rfout)
 .endc
 .end
