@@ -61,6 +61,7 @@ These are the attempts on the row s21_lp, all at tt on the schematic, with power
 | 2 | 0.72 mA | 1.7 mA | 8.3 dB | 7.5 mW |
 | 3 | 0.55 mA | 1.7 mA | 7.4 dB | 7.3 mW |
 | 4: M5 from 200 to 120 um | 0.55 mA | 1.1 mA | 5.6 dB | 6.7 mW |
+| 5: RL2b from 55 to 100 ohm, on top of 4 | 0.55 mA | 1.1 mA | 5.2 dB | 6.7 mW |
 | kept (attempt 4) | 0.55 mA | 1.1 mA | 5.6 dB | 6.7 mW |
 
 - Cause: at 1.1 mA the buffer gains 0.6 to 0.7 into 50 ohm, and the summing node (0.55 mA into the
@@ -68,8 +69,10 @@ These are the attempts on the row s21_lp, all at tt on the schematic, with power
   0.76 mA (for the match) and the bias leave about 1.7 mA for both stages.
 - The smaller M5 gave LP nothing at equal current, but raised HG S21 at ss_hot from 12.65 to 13.0 dB,
   so it was kept.
-- Status: open, listed in signoff/pending. An LP load switch on RD like the one on RL2, or M2 at less
-  than half current in LP with a larger RL2 step, are the next things to try.
+- The larger RL2 step of attempt 5 raised A in LP but lowered the d2 pole, so S21 at 6 GHz fell, and
+  rho dropped from 0.46 to 0.40 with the added phase. It was undone.
+- Status: open, listed in signoff/pending. An LP load switch on RD like the one on RL2 is the next
+  thing to try; it needs MODE in lna_buf, a change of the plan's ports.
 
 ## Summing stack headroom at ss_cold
 - Seen: once M1 ran at 0.76 mA, d1 sat 0.2 V below VDD and M3b kept only 0.087 V above saturation at
