@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := hg lp tran iip3 trim pins_open budget budget_lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all netlists test signoff tt corners budget clean
+.PHONY: all netlists test signoff tt corners budget plots clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ budget: netlists
 	signoff sim signoff/peak_null.toml budget_lp --corner tt
 	python3 -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
+
+# Run after make signoff, whose hg and lp folders it reads.
+plots:
+	python3 -m peaknull.plots build/signoff/peak_null/spec/hg/tt build/signoff/peak_null/spec/lp/tt
 
 clean:
 	rm -rf build

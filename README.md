@@ -77,6 +77,13 @@ The pick takes the code whose cancellation residue at 4 GHz is nearest zero. The
 mostly by the phase of rho, which the code does not move, so at the fast corners the pick lowers M2's
 current and the noise figure rises (doc/failures.md).
 
+![S21, S11 and noise figure at tt](doc/sparameters_tt.png)
+
+S21, S11 and noise figure at tt on the schematic, at the code picked in each mode, from the hg and lp
+benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make plots`
+(`python3 -m peaknull.plots build/signoff/peak_null/spec/hg/tt build/signoff/peak_null/spec/lp/tt`).
+The dotted lines are the limits.
+
 ## Ports
 
 | port | direction | function |
@@ -97,7 +104,7 @@ current and the noise figure rises (doc/failures.md).
 | `benches/` | ngspice decks (tran, iip3, trim, pins_open) and the block benches |
 | `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches and the budget |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | budget, design review, design failures |
+| `doc/` | budget, design review, design failures, the plot of the main curves |
 
 ## Not built yet
 
@@ -132,4 +139,4 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 
 The IP has no clocked logic and no RTL, so the logic parts of the check (a self-checking bench, an
 Icarus reset test, the OpenROAD flow and a logic fault) do not apply. Every Python package that the
-project uses (numpy, scipy, scikit-rf, pytest, matplotlib) was available.
+project imports (numpy, scipy, scikit-rf, pytest, matplotlib) was available.
