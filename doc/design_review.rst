@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work began. Each finding below was worked as a concrete failing case
 against the plan, and the plan was changed as stated. No limit was eased. The last column names the run
 or test that covers the finding in this project; a finding whose part is not built yet says so.
+Figures quoted in the table come from ``signoff run signoff/peak_null.toml`` on the schematic, or from
+the bench that the line names.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,10 @@
 # Design failures
 
 Each failure met while designing, with its cause and the fix. Figures are schematic runs at tt unless
-stated otherwise.
+stated otherwise, each from `signoff sim signoff/peak_null.toml BENCH --corner tt --samples 0` on the
+bench it names (hg, lp, tran, budget, budget_lp or a block bench), and the corner figures from
+`signoff run signoff/peak_null.toml`. The circuits were changed between these runs, so a figure holds
+for the design as it was at that step.
 
 ## Buffer lost signal into 50 ohm
 - Seen: the first buffer (M5 at 1.8 mA, gm5 of 19 mS, RD of 150 ohm, RF of 600 ohm) gave 0.6 V/V from
