@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=d5}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=g5}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
-T {120 um: 2.9 mA in HG gives a gain above 1 into 50 ohm, and the gate loads the summing node lightly; 1.1 mA in LP} 40 40 0 0 0.2 0.2 {}
+T {120 um: 2.9 mA in HG gives a gain of 0.94 to 1.13 into 50 ohm, and the gate loads the summing node lightly; 1.1 mA in LP} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 -150 0 0 {name=RD w=10e-6 l=2.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 150 -180 0 0 {name=l9 lab=ld5}
 C {devices/lab_pin.sym} 150 -120 0 0 {name=l10 lab=d5}

@@ -21,7 +21,7 @@ the bench that the line names.
        HG, about 6 dB in LP.
      - Serious
      - Shunt peaking on RL2 (3 nH) and RD (4 nH), lumped at the top level. Coupling caps sized from the
-       measured dividers (0.90 to 0.95, tt), A taken with ro2. HG meets 12 dB at every corner; LP does
+       measured dividers (0.90 to 0.96, tt), A taken with ro2. HG meets 12 dB at every corner; LP does
        not yet, and stands in ``signoff/pending`` with three recorded attempts.
      - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
        (benches budget, budget_lp).

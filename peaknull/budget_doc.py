@@ -48,10 +48,11 @@ TAIL = """
 
 - M2 is the largest noise term in both modes, once the boost and the cancellation have taken M1 down
   to a few percent of F - 1 in HG. More M2 current is the direct way to a lower noise figure.
-- RL1 is the second term. It falls as RL1 rises, which is one reason the cancelling ratio rho sits
-  below 1 (doc/failures.md).
-- The dividers onto M2, M3b and M5 pass 0.90 to 0.95 in both modes.
-- In LP the buffer gains less than 1 into 50 ohm at 1.1 mA, and the summing node loses about half its
+- RL1 is the second term in HG up to 4 GHz. Its share falls as RL1 rises, which is one reason the
+  cancelling ratio rho sits below 1 (doc/failures.md). At 6 GHz in HG, and at every frequency in LP,
+  the summing stage and then the buffer come ahead of it.
+- The dividers onto M2, M3b and M5 pass 0.90 to 0.96 in both modes.
+- In LP the buffer gains about 0.5 into 50 ohm at 1.1 mA, and the summing node loses over 40% of its
   gain between 2 and 6 GHz. These two set the LP S21 at 6 GHz, which misses its 8 dB row.
 """
 
@@ -83,12 +84,11 @@ def main(argv=None):
     parser.add_argument("lp_log")
     parser.add_argument("--out", default="doc/budget.md")
     arguments = parser.parse_args(argv)
+    logs = {"HG": figures(arguments.hg_log), "LP": figures(arguments.lp_log)}
     parts = [HEAD]
-    for mode, path in (("HG", arguments.hg_log), ("LP", arguments.lp_log)):
-        values = figures(path)
+    for mode, values in logs.items():
         parts.append(f"\n## Gain in {mode}\n\n" + table(values, STAGES, "gain_{}_{}g", [("S21 (dB)", "s21_{}g_db", 1)]) + "\n")
-    for mode, path in (("HG", arguments.hg_log), ("LP", arguments.lp_log)):
-        values = figures(path)
+    for mode, values in logs.items():
         parts.append(f"\n## Noise in {mode}\n\n" + table(values, GROUPS, "f_{}_{}g",
                                                            [("noise factor F", "f_total_{}g", 2), ("noise figure (dB)", "nf_{}g_db", 2)]) + "\n")
     parts.append(TAIL)

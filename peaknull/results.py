@@ -8,19 +8,22 @@ from pathlib import Path
 PATTERN = re.compile(r"^(?P<value>-?[0-9.e+-]+) ?(?P<unit>[A-Za-z]*) \((?P<limit>[^)]*)\) at (?P<corner>[\w ]+?)(;|$)")
 
 
+def figure(match):
+    return f"{float(match['value']):.4g} {match['unit']}".strip()
+
+
 def rows(report):
     spec = report["checks"]["spec"]
     for item in spec["items"]:
         match = PATTERN.match(item["text"])
         if match:
-            yield item["name"], f"{float(match['value']):.4g} {match['unit']}".strip(), match["limit"], match["corner"], item["status"]
+            yield item["name"], figure(match), match["limit"], match["corner"], item["status"]
         else:
             yield item["name"], "not measured", "", "", item["status"]
     for note in spec.get("notes", []):
         stretch = re.match(r"stretch row (\w+), (met|missed) on the \w+: (.*)", note)
         if stretch and (match := PATTERN.match(stretch[3])):
-            yield (f"{stretch[1]} (stretch)", f"{float(match['value']):.4g} {match['unit']}".strip(), match["limit"],
-                   match["corner"], "pass" if stretch[2] == "met" else "fail")
+            yield f"{stretch[1]} (stretch)", figure(match), match["limit"], match["corner"], "pass" if stretch[2] == "met" else "fail"
 
 
 def main(argv=None):
