@@ -49,8 +49,8 @@ TAIL = """
 - M2 is the largest noise term in both modes, once the boost and the cancellation have taken M1 down
   to a few percent of F - 1 in HG. More M2 current is the direct way to a lower noise figure.
 - RL1 is the second term in HG up to 4 GHz. Its share falls as RL1 rises, which is one reason the
-  cancelling ratio rho sits below 1 (doc/failures.md). At 6 GHz in HG, and at every frequency in LP,
-  the summing stage and then the buffer come ahead of it.
+  cancelling ratio rho sits below 1 (doc/failures.md). At 6 GHz in HG the summing stage comes ahead of
+  it, and in LP both the summing stage and the buffer do.
 - The dividers onto M2, M3b and M5 pass 0.90 to 0.96 in both modes.
 - In LP the buffer gains about 0.5 into 50 ohm at 1.1 mA, and the summing node loses over 40% of its
   gain between 2 and 6 GHz. These two set the LP S21 at 6 GHz, which misses its 8 dB row.
