@@ -1,13 +1,23 @@
 CELLS := lna_cg lna_cs lna_sum lna_trim lna_buf lna_bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON := build/venv/bin/python
+PACKAGES := numpy scipy scikit-rf pytest matplotlib
 BENCHES := hg lp tran iip3 trim pins_open budget budget_lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all netlists test signoff tt corners budget plots clean
+.PHONY: all venv netlists test signoff tt corners budget plots clean
 
-all: netlists
+all: venv netlists
+
+# The benches and tests run on this environment's Python; signoff's bench commands name it too.
+venv: build/venv/installed
+
+build/venv/installed:
+	/usr/bin/python3 -m venv build/venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -19,28 +29,28 @@ build/netlist/%.spice: cells/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-test: netlists
-	python3 -m pytest -q tests
+test: venv netlists
+	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: venv netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-tt: netlists
+tt: venv netlists
 	@for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; signoff sim signoff/peak_null.toml $$bench --corner tt || exit 1; done
 
-corners: netlists
+corners: venv netlists
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
 		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
-budget: netlists
+budget: venv netlists
 	signoff sim signoff/peak_null.toml budget --corner tt
 	signoff sim signoff/peak_null.toml budget_lp --corner tt
-	python3 -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
+	$(PYTHON) -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 
 # Run after make signoff, whose hg and lp folders it reads.
-plots:
-	python3 -m peaknull.plots build/signoff/peak_null/spec/hg/tt build/signoff/peak_null/spec/lp/tt
+plots: venv
+	$(PYTHON) -m peaknull.plots build/signoff/peak_null/spec/hg/tt build/signoff/peak_null/spec/lp/tt
 
 clean:
 	rm -rf build

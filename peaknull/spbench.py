@@ -130,9 +130,10 @@ def code_figures(folder, code):
 
 
 def summary(per_code):
-    """The bench's figures: the code with the residue nearest zero, and k and delta over all codes."""
-    picked = trim.pick_code({code: 1 - figures["rho"] for code, figures in per_code.items()})
+    """The bench's figures: the code with |rho| nearest 1, and k and delta over all codes."""
+    picked = trim.pick_balance({code: figures["rho"] for code, figures in per_code.items()})
     chosen = per_code[picked]
+    ratio = chosen["rho"]
     return {
         "s21_min_db": chosen["s21_min_db"],
         "s11_max_db": chosen["s11_max_db"],
@@ -140,7 +141,10 @@ def summary(per_code):
         "nf_untrimmed_max_db": per_code[trim.UNTRIMMED_CODE]["nf_max_db"],
         "nf_4g_db": chosen["nf_4g_db"],
         "code": picked,
-        "rho": chosen["rho"].real,
+        "rho_mag": abs(ratio),
+        "rho_deg": float(np.degrees(np.angle(ratio))),
+        "residue": abs(1 - ratio),
+        "balance": abs(abs(ratio) - 1),
         "k_min": min(figures["k_min"] for figures in per_code.values()),
         "delta_max": max(figures["delta_max"] for figures in per_code.values()),
     }
@@ -161,17 +165,19 @@ def main(argv=None):
     path = folder / f"{arguments.mode}.sp"
     path.write_text(deck(arguments.mode, header, netlist, temp))
     try:
-        spice.run(path, folder, arguments.minutes)
+        log = spice.run(path, folder, arguments.minutes)
         per_code = {code: code_figures(folder, code) for code in CODES}
         figures = summary(per_code)
+        figures.update(spice.log_counts(log))
     except (RuntimeError, ValueError) as problem:
         sys.exit(f"spbench: {problem}")
 
     for code, each in per_code.items():
-        print(f"rho_code{code} = {each['rho'].real:.4f}")
+        print(f"rho_mag_code{code} = {abs(each['rho']):.4f}")
+        print(f"rho_deg_code{code} = {np.degrees(np.angle(each['rho'])):.2f}")
     for name, value in figures.items():
-        digits = 4 if name in ("k_min", "delta_max", "rho") else 3
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.{digits}f}")
+        digits = 4 if name in ("k_min", "delta_max", "rho_mag", "residue", "balance") else 3
+        print(f"{name} = {value}" if name == "code" or name.startswith("log_") else f"{name} = {value:.{digits}f}")
 
 
 if __name__ == "__main__":

@@ -121,7 +121,8 @@ def read_wrdata(path, names):
 def run(deck_path, folder, minutes):
     """Run ``ngspice -b deck`` in ``folder`` and return the log text.
 
-    stdout and stderr are merged into the log. Raises RuntimeError when
+    stdout and stderr are merged into the log, which is kept beside the deck in
+    ``folder`` as DECK.log, also when the run fails. Raises RuntimeError when
     ngspice is missing, exits non-zero, runs longer than ``minutes``, or
     prints a line with any of FAILURE_MARKS.
     """
@@ -148,9 +149,13 @@ def run(deck_path, folder, minutes):
     except FileNotFoundError as problem:
         raise RuntimeError("ngspice not found on PATH") from problem
     except subprocess.TimeoutExpired as problem:
+        partial = problem.output or ""
+        (folder / f"{deck.stem}.log").write_text(partial if isinstance(partial, str)
+                                                 else partial.decode(errors="replace"))
         raise RuntimeError(f"{deck.name}: ngspice stopped after {minutes} min") from problem
 
     log = completed.stdout
+    (folder / f"{deck.stem}.log").write_text(log)
     if completed.returncode != 0:
         raise RuntimeError(f"{deck.name}: ngspice exit code {completed.returncode}\n"
                            + _tail(log))
@@ -160,6 +165,15 @@ def run(deck_path, folder, minutes):
         raise RuntimeError(f"{deck.name}: ngspice log reports failure\n"
                            + "\n".join(flagged[:10]))
     return log
+
+
+def log_counts(log):
+    """Lines of an ngspice log that mention gmin stepping and warnings, as two counts."""
+    lines = log.splitlines()
+    return {
+        "log_gmin_lines": sum("gmin" in line.lower() for line in lines),
+        "log_warning_lines": sum("warning" in line.lower() for line in lines),
+    }
 
 
 def _is_number(word):

@@ -43,6 +43,16 @@ def rho(v1_test, v2_test, vsum_test, v1_sig, v2_sig, vsum_sig):
     return (w2 * _phasor(v2_test)) / direct
 
 
+def pick_balance(ratios):
+    """Trim code whose |rho| is nearest 1, the balance gm2 RL2 = (1+A) gm1 RL1 in magnitude.
+
+    ``ratios`` maps code (0..7) to the complex cancellation ratio at the test
+    frequency. The phase of rho is left out, because no code moves it.
+    """
+    checked = {code: _phasor(ratio) for code, ratio in _codes(ratios).items()}
+    return pick_code({code: abs(ratio) - 1.0 for code, ratio in checked.items()})
+
+
 def pick_code(residues):
     """Trim code whose |residue| is nearest zero.
 
@@ -50,12 +60,8 @@ def pick_code(residues):
     within a relative 1e-12 of the smallest count as a tie, which goes to the
     code nearest UNTRIMMED_CODE and then to the lower code.
     """
-    if not residues:
-        raise ValueError("no residues")
     sizes = {}
-    for code, residue in residues.items():
-        if isinstance(code, bool) or not isinstance(code, numbers.Integral) or code not in CODES:
-            raise ValueError(f"trim code must be an integer 0..7, not {code!r}")
+    for code, residue in _codes(residues).items():
         if not isinstance(residue, numbers.Number) or not cmath.isfinite(residue):
             raise ValueError(f"residue of code {code} is not a finite number: {residue!r}")
         sizes[int(code)] = abs(residue)
@@ -63,6 +69,15 @@ def pick_code(residues):
     smallest = min(sizes.values())
     tied = [code for code, size in sizes.items() if size <= smallest * (1.0 + 1e-12)]
     return min(tied, key=lambda code: (abs(code - UNTRIMMED_CODE), code))
+
+
+def _codes(table):
+    if not table:
+        raise ValueError("no codes given")
+    for code in table:
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral) or code not in CODES:
+            raise ValueError(f"trim code must be an integer 0..7, not {code!r}")
+    return table
 
 
 def _phasor(value):

@@ -19,14 +19,16 @@ def per_code(rhos, **columns):
 
 
 # CODE PICK
-def test_pick_follows_residue_not_noise():
+def test_pick_follows_balance_not_noise():
     rhos = [0.70, 0.80, 0.90, 0.97, 1.08, 1.15, 1.20, 1.30]
     noise = [3.6, 3.5, 3.4, 3.3, 3.2, 3.1, 3.0, 2.9]
     result = spbench.summary(per_code(rhos, nf=noise))
     assert result["code"] == 3
     assert result["nf_max_db"] == pytest.approx(3.3)
     assert result["nf_untrimmed_max_db"] == pytest.approx(3.2)
-    assert result["rho"] == pytest.approx(0.97)
+    assert result["rho_mag"] == pytest.approx(0.97)
+    assert result["balance"] == pytest.approx(0.03)
+    assert result["residue"] == pytest.approx(0.03)
 
 
 def test_pick_in_reverse_order():
@@ -34,9 +36,20 @@ def test_pick_in_reverse_order():
     assert spbench.summary(per_code(rhos))["code"] == 4
 
 
-def test_pick_uses_complex_residue():
+def test_pick_by_magnitude_not_complex_residue():
+    # |1 - rho| is least at code 1, |rho| nearest 1 at code 0.
     rhos = [0.9 - 0.4j, 0.95 - 0.05j, 1.0 - 0.3j, 1.2, 1.3, 1.4, 1.5, 1.6]
-    assert spbench.summary(per_code(rhos))["code"] == 1
+    result = spbench.summary(per_code(rhos))
+    assert result["code"] == 0
+    assert result["rho_mag"] == pytest.approx(abs(0.9 - 0.4j))
+    assert result["rho_deg"] == pytest.approx(-23.962, abs=1e-3)
+    assert result["residue"] == pytest.approx(abs(0.1 + 0.4j))
+
+
+def test_balance_above_and_below_one_alike():
+    # 1.04 and 0.96 sit equally far from 1; the tie goes to the code nearer 4.
+    rhos = [0.5, 0.6, 0.7, 1.04, 1.2, 0.96, 1.3, 1.4]
+    assert spbench.summary(per_code(rhos))["code"] == 3
 
 
 # WORST OVER CODES

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from peaknull.spice import read_wrdata, run
+from peaknull.spice import log_counts, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 CORNER_HZ = 1e9
@@ -145,3 +145,14 @@ def test_run_time_limit(spice_folder):
 def test_missing_deck_raises(spice_folder):
     with pytest.raises(RuntimeError):
         run(spice_folder / "absent.sp", spice_folder, 1)
+
+
+# LOG COUNTS
+def test_log_counts_gmin_and_warnings():
+    log = ("Note: Starting dynamic gmin stepping\nTrying gmin =   1.0E-03 Note: One successful gmin step\n"
+           "Warning: vmax exceeded\nWARNING: another\ncircuit: plain line\n")
+    assert log_counts(log) == {"log_gmin_lines": 2, "log_warning_lines": 2}
+
+
+def test_log_counts_of_clean_log_are_zero():
+    assert log_counts("Circuit: deck\nDone\n") == {"log_gmin_lines": 0, "log_warning_lines": 0}

@@ -1,8 +1,9 @@
+import cmath
 import math
 
 import pytest
 
-from peaknull.trim import pick_code, rho, weights
+from peaknull.trim import pick_balance, pick_code, rho, weights
 
 W1 = 0.8 - 0.15j
 W2 = 1.3 + 0.2j
@@ -110,3 +111,34 @@ def test_pick_code_tie_at_equal_distance_goes_to_lower_code():
 def test_pick_code_bad_input_raises(residues):
     with pytest.raises(ValueError):
         pick_code(residues)
+
+
+# PICK BY BALANCE
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_balance_nearest_one_in_both_orders(order):
+    magnitudes = [0.62, 0.71, 0.83, 0.93, 1.12, 1.21, 1.33, 1.45]
+    ratios = dict(enumerate(magnitudes[::order]))
+    expected = 3 if order == 1 else 4
+    assert pick_balance(ratios) == expected
+
+
+def test_pick_balance_ignores_phase():
+    ratios = {0: 0.99 * cmath.exp(-0.6j), 1: 0.9, 2: 1.2, 3: 1.3, 4: 1.4, 5: 1.5, 6: 1.6, 7: 1.7}
+    assert pick_balance(ratios) == 0
+
+
+def test_pick_balance_tie_goes_to_code_nearest_four():
+    ratios = {0: 1.0, 2: 1.2, 6: 0.8, 7: 1.0}
+    assert pick_balance(ratios) == 7
+
+
+def test_pick_balance_at_end_stop():
+    ratios = {code: 0.5 + 0.02 * code for code in range(8)}
+    assert pick_balance(ratios) == 7
+
+
+@pytest.mark.parametrize("ratios", [{}, {0: float("nan")}, {0: "0.9"}, {8: 1.0}, {1.5: 1.0},
+                                    {True: 1.0}, {0: complex(1.0, float("inf"))}])
+def test_pick_balance_garbled_input_raises(ratios):
+    with pytest.raises(ValueError):
+        pick_balance(ratios)
