@@ -6,8 +6,10 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 BENCHES := hg lp tran iip3 trim pins_open budget budget_lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
+CROSSING_BENCHES := hg lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 
-.PHONY: all venv netlists test signoff tt corners budget plots clean
+.PHONY: all venv netlists test signoff tt corners crossings budget plots clean
 
 all: venv netlists
 
@@ -41,6 +43,11 @@ tt: venv netlists
 corners: venv netlists
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
 		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# Outside CI: every block bench and hg and lp once at each crossing, typed out as doc/crossings.md.
+crossings: venv netlists
+	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings"
 
 budget: venv netlists
 	signoff sim signoff/peak_null.toml budget --corner tt

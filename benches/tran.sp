@@ -35,16 +35,44 @@ xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null
 cpadout rfout 0 100f
 rload rfout 0 50
 
-.tran 10p 1020n
-.meas tran idd_hg avg i(vdd) from=400n to=460n
-.meas tran idd_lp avg i(vdd) from=900n to=960n
-.meas tran ripple_hg pp v(rfout) from=450n to=452n
-.meas tran ripple_lp pp v(rfout) from=950n to=952n
-.meas tran swing_hg pp v(rfout) from=505n to=515n
-.meas tran swing_lp pp v(rfout) from=1005n to=1015n
-.meas tran power_hg_mw param='-idd_hg*vdd*1e3'
-.meas tran power_lp_mw param='-idd_lp*vdd*1e3'
-.meas tran gain_hg_db param='20*log10(swing_hg/20m)'
-.meas tran gain_lp_db param='20*log10(swing_lp/20m)'
-.meas tran idle_ripple_mv param='max(ripple_hg,ripple_lp)*1e3'
+.control
+set num_threads=1
+tran 10p 1020n
+
+* IDLE POWER AND RIPPLE
+let supply_power = -i(vdd)*v(vdd)
+meas tran idd_hg avg i(vdd) from=400n to=460n
+meas tran idd_lp avg i(vdd) from=900n to=960n
+meas tran power_hg avg supply_power from=400n to=460n
+meas tran power_lp avg supply_power from=900n to=960n
+meas tran ripple_hg pp v(rfout) from=450n to=452n
+meas tran ripple_lp pp v(rfout) from=950n to=952n
+let power_hg_mw = power_hg*1e3
+let power_lp_mw = power_lp*1e3
+let idle_ripple_mv = max(ripple_hg, ripple_lp)*1e3
+
+* TONE GAIN
+meas tran swing_hg pp v(rfout) from=505n to=515n
+meas tran swing_lp pp v(rfout) from=1005n to=1015n
+let gain_hg_db = 20*log10(swing_hg/20m)
+let gain_lp_db = 20*log10(swing_lp/20m)
+
+* SETTLING
+* Power-up: supply current within 1% of the HG idle current, from the end of the ramp.
+* Mode change at 520 ns: supply current within 1% of the LP idle current, and RFOUT within 1%
+* of the peak of its step, whichever comes last.
+let error_up = abs(i(vdd)/idd_hg - 1)
+meas tran settled_up when error_up=0.01 cross=last from=10n to=460n
+let output_size = abs(v(rfout))
+meas tran step_peak max output_size from=520n to=700n
+let error_mode_i = abs(i(vdd)/idd_lp - 1)
+let error_mode_v = output_size/step_peak
+meas tran settled_mode_i when error_mode_i=0.01 cross=last from=520n to=960n
+meas tran settled_mode_v when error_mode_v=0.01 cross=last from=520n to=960n
+let settle_up_ns = (settled_up - 10n)*1e9
+let settle_mode_ns = (max(settled_mode_i, settled_mode_v) - 520n)*1e9
+let mode_step_mv = step_peak*1e3
+print power_hg_mw power_lp_mw gain_hg_db gain_lp_db idle_ripple_mv
+print settle_up_ns settle_mode_ns mode_step_mv
+.endc
 .end

@@ -18,6 +18,7 @@ TEST_FREQUENCY = 4e9
 NODES = ("v(xdut.d1)", "v(xdut.d2)", "v(xdut.sum)")
 SPARAMS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 CODES = range(8)
+END_CODES = (0, 7)
 
 
 def deck(mode, header, netlist, temp):
@@ -147,6 +148,8 @@ def summary(per_code):
         "balance": abs(abs(ratio) - 1),
         "k_min": min(figures["k_min"] for figures in per_code.values()),
         "delta_max": max(figures["delta_max"] for figures in per_code.values()),
+        **{f"{name}_code{code}": per_code[code][name]
+           for code in END_CODES for name in ("s21_min_db", "s11_max_db", "nf_max_db")},
     }
 
 

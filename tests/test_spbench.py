@@ -114,3 +114,13 @@ def test_bench_ports_read_a_pad(spice_folder, celsius, expected_db):
     spectrum = read_wrdata(spice_folder / "pad_noise.txt", ["inoise_spectrum"])
     nf = noise_figure_db(spectrum["inoise_spectrum"])
     assert np.all(np.abs(nf - expected_db) <= 0.01)
+
+
+def test_end_codes_reported_beside_the_pick():
+    table = per_code([0.70, 0.80, 0.90, 0.97, 1.08, 1.15, 1.20, 1.30], nf=[3.6, 3.5, 3.4, 3.3, 3.2, 3.1, 3.0, 2.9])
+    table[0]["s21_min_db"], table[7]["s21_min_db"] = 12.5, 15.5
+    result = spbench.summary(table)
+    assert result["s21_min_db_code0"] == pytest.approx(12.5)
+    assert result["s21_min_db_code7"] == pytest.approx(15.5)
+    assert result["nf_max_db_code0"] == pytest.approx(3.6)
+    assert result["nf_max_db_code7"] == pytest.approx(2.9)
