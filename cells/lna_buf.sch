@@ -27,10 +27,10 @@ N -80 30 -80 70 {lab=vss}
 N -80 0 -50 0 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 0 1 0 {name=C5 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 T {C5 3.7 pF, bottom plate on sum,
-divider onto M5 0.95 at 4 GHz} -400 40 0 0 0.2 0.2 {}
+divider onto M5 0.94 to 0.96 at 4 GHz} -400 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -230 90 0 0 {name=Rg5 w=0.5e-6 l=4.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rg5 2.5 kohm, gate RC 14 ns at tt,
-17 ns at ss_hot} -210 80 0 0 0.2 0.2 {}
+T {Rg5 2.5 kohm, gate RC 11 to 17 ns
+over the corners} -210 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M5 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M5 120 um, 2.84 mA in HG and 1.57 mA in LP at tt.
 The narrow device keeps HG S21 at ss_hot;
