@@ -4,37 +4,64 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=d1}
-C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=d2}
-C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=sum}
-C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=vb3}
-C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
-T {SUMMING STACK} -400 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=d1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=sum}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {follower on d1; same size as M3b for equal weights} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M3b l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 120 0 1 {name=l5 lab=sum}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=g3}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {1.5 mA in HG and 0.55 mA in LP set the summing-node impedance} 40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -150 150 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -150 120 0 0 {name=l9 lab=g3}
-C {devices/lab_pin.sym} -150 180 0 0 {name=l10 lab=d2}
-T {2.4 pF, so the divider onto M3b passes 0.95} -330 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -150 300 0 0 {name=Rg3 w=0.5e-6 l=15.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -150 270 0 0 {name=l11 lab=g3}
-C {devices/lab_pin.sym} -150 330 0 0 {name=l12 lab=vb3}
-T {8 kohm, 19 ns with C3} -130 290 0 0 0.2 0.2 {}
-T {WIRE LOAD ESTIMATES} 400 -60 0 0 0.3 0.3 {}
-C {devices/capa.sym} 400 50 0 0 {name=Cwsum value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 20 0 0 {name=l13 lab=sum}
-C {devices/lab_pin.sym} 400 80 0 0 {name=l14 lab=vss}
-C {devices/capa.sym} 500 50 0 0 {name=Cwg3 value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 20 0 0 {name=l15 lab=g3}
-C {devices/lab_pin.sym} 500 80 0 0 {name=l16 lab=vss}
+T {SUMMING STACK} -420 -380 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -420 -100 0 1 {name=p1 lab=d1}
+C {devices/iopin.sym} -420 60 0 1 {name=p2 lab=d2}
+C {devices/iopin.sym} 220 -80 0 0 {name=p3 lab=sum}
+C {devices/iopin.sym} -150 160 0 1 {name=p4 lab=vb3}
+C {devices/iopin.sym} -150 -320 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -420 220 0 1 {name=p6 lab=vss}
+N -420 -100 -330 -100 {lab=d1}
+N -330 -100 -250 -100 {lab=d1}
+C {sg13g2_pr/cap_cmim.sym} -250 -130 0 0 {name=C3a model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+T {C3a 1.2 pF, bottom plate on d1;
+passes 0.97 onto M3a at 4 GHz} -420 -200 0 0 0.2 0.2 {}
+N -250 -160 -150 -160 {lab=g3a}
+N -150 -160 -50 -160 {lab=g3a}
+C {devices/lab_wire.sym} -100 -160 0 0 {name=l9 lab=g3a}
+N -50 -160 -20 -160 {lab=g3a}
+N -150 -220 -150 -160 {lab=g3a}
+C {sg13g2_pr/rppd.sym} -150 -250 0 0 {name=Rg3a w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm to VDD, 12 ns with C3a} -130 -270 0 0 0.2 0.2 {}
+N -150 -320 -150 -280 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M3a l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, gate held at VDD, so sum sits at VDD - VGS3a:
+0.57 V at tt, 0.41 V at ss_cold; narrower raises w2/w1
+but cost M3b its margin (60 um: 0.15 V under the tone)} 40 -220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l2 lab=vss}
+N 20 -130 20 -80 {lab=sum}
+N 20 -80 20 -30 {lab=sum}
+N 20 -80 120 -80 {lab=sum}
+N 120 -80 220 -80 {lab=sum}
+N -420 60 -330 60 {lab=d2}
+N -330 60 -250 60 {lab=d2}
+C {sg13g2_pr/cap_cmim.sym} -250 30 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {C3 2.4 pF, bottom plate on d2} -420 0 0 0 0.2 0.2 {}
+N -250 0 -150 0 {lab=g3}
+N -150 0 -50 0 {lab=g3}
+C {devices/lab_wire.sym} -100 0 0 0 {name=l10 lab=g3}
+N -50 0 -20 0 {lab=g3}
+N -150 0 -150 60 {lab=g3}
+C {sg13g2_pr/rppd.sym} -150 90 0 0 {name=Rg3 w=0.5e-6 l=15.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 kohm, 19 ns with C3} -130 110 0 0 0.2 0.2 {}
+N -150 120 -150 160 {lab=vb3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3b l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80 um, 16 fingers of the vb3 replica; 1.54 mA at tt (HG, code 7);
+keeps 0.18 V above VDSAT at ss_cold under a -30 dBm tone} 40 20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
+N 20 30 20 220 {lab=vss}
+N -420 220 20 220 {lab=vss}
+T {WIRE LOAD ESTIMATES} 300 -380 0 0 0.3 0.3 {}
+C {devices/capa.sym} 120 -50 0 0 {name=Cwsum value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 120 -20 0 0 {name=l4 lab=vss}
+C {devices/capa.sym} -50 -130 0 0 {name=Cwg3a value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} -50 -100 0 0 {name=l5 lab=vss}
+C {devices/capa.sym} -50 30 0 0 {name=Cwg3 value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} -50 60 0 0 {name=l6 lab=vss}
+C {devices/capa.sym} -330 -70 0 0 {name=Cwd1 value=8f m=1 lvs_ignore=open}
+T {C3a plate} -410 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -330 -40 0 0 {name=l7 lab=vss}
+C {devices/capa.sym} -330 90 0 0 {name=Cwd2 value=16f m=1 lvs_ignore=open}
+T {C3 plate} -410 120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -330 120 0 0 {name=l8 lab=vss}

@@ -3,7 +3,7 @@
 .subckt peak_null rfin rfout vdd vss iref mode code0 code1 code2
 
 * CORE
-xcg rfin d1 d2 vb1 vdd vss lna_cg
+xcg rfin d1 d2 ld1 vb1 vdd vss lna_cg
 xcs rfin d2 ld2 itrim modeb vdd vss lna_cs
 xsum d1 d2 sum vb3 vdd vss lna_sum
 xtrim vbpt code0 code1 code2 itrim vdd vss lna_trim
@@ -16,6 +16,8 @@ xbias iref mode modeb vbpt vb1 vb3 vb5 vdd vss lna_bias
 * Lumped, outside the drawn core. Each has Q = 10 at 4 GHz, so R = 2 pi 4 GHz L / 10.
 ls rfin nls 8.4n
 rls nls vss 21.1
+lpk1 vdd npk1 1.5n
+rpk1 npk1 ld1 3.77
 lpk2 vdd npk2 3n
 rpk2 npk2 ld2 7.5
 lpk5 vdd npk5 4n

@@ -1,42 +1,80 @@
 * lna_cg input admittance with its boost and loads
 .include ../../top/peak_null.spice
-.param vdd=1.2
+.param vdd=1.2 hg=1 b0=0 b1=0 b2=1
 
+* SUPPLY, REFERENCE, PINS
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vmode mode 0 {vdd}
-vc0 code0 0 0
-vc1 code1 0 0
-vc2 code2 0 {vdd}
+vmode mode 0 {hg*vdd}
+vc0 code0 0 {b0*vdd}
+vc1 code1 0 {b1*vdd}
+vc2 code2 0 {b2*vdd}
 
-* The input is driven by an ideal source in place of Ls, so the admittance seen
-* at x is that of the part alone (pad included).
-vx x 0 dc 0 ac 1
+* PART
+* A unit current drives x beside Ls, so M1's source sits at its real DC level. The
+* admittance of the part alone, pad included, is what is left after the Ls branch.
+iin 0 x dc 0 ac 1
+ls x nls 8.4n
+rls nls nsense 21.1
+vsense nsense 0 dc 0
 cpadin x 0 100f
-xcg x d1 d2 vb1 vdd 0 lna_cg
+xcg x d1 d2 ld1 vb1 vdd 0 lna_cg
 xcs x d2 ld2 itrim modeb vdd 0 lna_cs
 xsum d1 d2 sum vb3 vdd 0 lna_sum
 xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
 xbias iref mode modeb vbpt vb1 vb3 vb5 vdd 0 lna_bias
-rpk2 ld2 vdd 15.1
 xbuf sum out ld5 vb5 vdd 0 lna_buf
-rpk5 ld5 vdd 10.1
 rload out 0 50
 
+* PEAKING AND CHOKE
+lpk1 vdd npk1 1.5n
+rpk1 npk1 ld1 3.77
+lpk2 vdd npk2 3n
+rpk2 npk2 ld2 7.5
+lpk5 vdd npk5 4n
+rpk5 npk5 ld5 10.1
+
 .control
-op
-let d1_v = v(d1)
-print d1_v
-ac lin 3 2G 6G
-let yin = -i(vx)
-let gx = real(yin)
-let cx = imag(yin)/(2*pi*frequency)
-meas ac gx_2g_ms find gx at=2G
-meas ac gx_4g_ms find gx at=4G
-meas ac gx_6g_ms find gx at=6G
-meas ac cx_4g_pf find cx at=4G
-let gx_min_ms = min(gx_2g_ms, min(gx_4g_ms, gx_6g_ms))*1e3
-let cx_pf = cx_4g_pf*1e12
+let gx_least = 1e6
+
+* HG AND LP AT CODES 0 AND 7
+foreach mode 1 0
+  foreach code 0 7
+    alterparam hg = $mode
+    if $code = 7
+      alterparam b0 = 1
+      alterparam b1 = 1
+      alterparam b2 = 1
+    else
+      alterparam b0 = 0
+      alterparam b1 = 0
+      alterparam b2 = 0
+    end
+    reset
+    op
+    let i_m1 = @n.xcg.xm1.nsg13_lv_nmos[ids]*1e3
+    echo mode $mode code $code M1 at $&i_m1 mA
+    ac lin 3 2G 6G
+    let gx = real((1 - i(vsense))/v(x))
+    let gx_here = vecmin(gx)*1e3
+    if gx_here < const.gx_least
+      let const.gx_least = gx_here
+    end
+    let gx_2g = gx[0]*1e3
+    let gx_4g = gx[1]*1e3
+    let gx_6g = gx[2]*1e3
+    echo mode $mode code $code gx at 2 4 6 GHz in mS $&gx_2g $&gx_4g $&gx_6g
+  end
+end
+* CAPACITANCE AT X, HG, CODE 4
+alterparam hg = 1
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 1
+reset
+ac lin 1 4G 4G
+let cx_pf = imag((1 - i(vsense))/v(x))/(2*pi*real(frequency))*1e12
+let gx_min_ms = const.gx_least
 print gx_min_ms cx_pf
 .endc
 .end
