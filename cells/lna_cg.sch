@@ -8,8 +8,9 @@ T {COMMON-GATE INPUT} -420 -380 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -420 220 0 1 {name=p1 lab=x}
 C {devices/iopin.sym} 260 -80 0 0 {name=p2 lab=d1}
 C {devices/iopin.sym} -420 60 0 1 {name=p3 lab=d2}
-C {devices/iopin.sym} 20 -300 0 1 {name=p4 lab=ld1}
+C {devices/iopin.sym} 20 -340 0 1 {name=p4 lab=ld1}
 C {devices/iopin.sym} -100 160 0 1 {name=p5 lab=vb1}
+C {devices/iopin.sym} -100 -250 0 1 {name=p8 lab=modeb}
 C {devices/iopin.sym} -420 -300 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} -420 300 0 1 {name=p7 lab=vss}
 N -420 220 20 220 {lab=x}
@@ -39,10 +40,21 @@ N 20 -30 20 -80 {lab=d1}
 N 20 -80 20 -120 {lab=d1}
 N 20 -80 120 -80 {lab=d1}
 N 120 -80 260 -80 {lab=d1}
-C {sg13g2_pr/rppd.sym} 20 -150 0 0 {name=RL1 w=2e-6 l=1.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {171 ohm at tt, shunt-peaked from ld1 by 1.5 nH;
-sets |rho| at 4 GHz to 0.996 at code 4 in HG at tt} 40 -200 0 0 0.2 0.2 {}
-N 20 -180 20 -300 {lab=ld1}
+C {sg13g2_pr/rppd.sym} 20 -150 0 0 {name=RL1a w=2e-6 l=0.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL1a 150 ohm; with Msw1 on, RL1 is 171 ohm in HG,
+which centres |rho| at 4 GHz on code 4 at tt} 40 -170 0 0 0.2 0.2 {}
+N 20 -180 20 -220 {lab=mid1}
+C {sg13g2_pr/rppd.sym} 20 -250 0 0 {name=RL1b w=2e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL1b 150 ohm, in series in LP only, where d1 gain
+matters more than the balance} -300 -330 0 0 0.2 0.2 {}
+N 20 -280 20 -340 {lab=ld1}
+N 20 -280 140 -280 {lab=ld1}
+N 20 -220 140 -220 {lab=mid1}
+C {devices/lab_wire.sym} 80 -220 0 0 {name=l9 lab=mid1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -250 0 0 {name=Msw1 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 140 -250 0 1 {name=l8 lab=vdd}
+N -100 -250 100 -250 {lab=modeb}
+T {mode switch, on in HG, 25 ohm at tt} 160 -260 0 0 0.2 0.2 {}
 T {WIRE LOAD ESTIMATES} 300 -380 0 0 0.3 0.3 {}
 C {devices/capa.sym} 120 250 0 0 {name=Cwx value=10f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 120 280 0 0 {name=l3 lab=vss}

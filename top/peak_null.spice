@@ -3,7 +3,7 @@
 .subckt peak_null rfin rfout vdd vss iref mode code0 code1 code2
 
 * CORE
-xcg rfin d1 d2 ld1 vb1 vdd vss lna_cg
+xcg rfin d1 d2 ld1 vb1 modeb vdd vss lna_cg
 xcs rfin d2 ld2 itrim modeb vdd vss lna_cs
 xsum d1 d2 sum vb3 vdd vss lna_sum
 xtrim vbpt code0 code1 code2 itrim vdd vss lna_trim

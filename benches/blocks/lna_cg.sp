@@ -18,7 +18,7 @@ ls x nls 8.4n
 rls nls nsense 21.1
 vsense nsense 0 dc 0
 cpadin x 0 100f
-xcg x d1 d2 ld1 vb1 vdd 0 lna_cg
+xcg x d1 d2 ld1 vb1 modeb vdd 0 lna_cg
 xcs x d2 ld2 itrim modeb vdd 0 lna_cs
 xsum d1 d2 sum vb3 vdd 0 lna_sum
 xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
