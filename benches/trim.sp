@@ -1,5 +1,4 @@
 * peak-null trim law testbench
-.param vdd=1.2
 .param code0=0 code1=0 code2=0
 
 Vsup vdd 0 {vdd}
@@ -7,8 +6,11 @@ Iref vdd iref 50u
 Vmode mode_drive 0 {vdd}
 Rmode mode_drive mode 1k
 
-xbias iref mode modeb vbpt vb1 vb3 vb5 vdd 0 lna_bias
+* The trim row feeds the M2 servo's itrim diode in lna_bias; d2r is left on
+* the bias block's own divider, as the law does not depend on it.
+xbias iref mode itrim_bias d2r modeb vbpt vb2 vb1 vb3 vb5 vdd 0 lna_bias
 xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
+Vtrim itrim itrim_bias 0
 
 * CODE DRIVERS
 Vcode0 code0_drive 0 {code0*vdd}
@@ -17,10 +19,6 @@ Vcode1 code1_drive 0 {code1*vdd}
 Rcode1 code1_drive code1 1k
 Vcode2 code2_drive 0 {code2*vdd}
 Rcode2 code2_drive code2 1k
-
-* M2R STAND-IN
-Vtrim itrim itrim_sense 0
-XM2R itrim_sense itrim_sense 0 0 sg13_lv_nmos w=7.2u l=0.13u ng=2 m=1
 
 .control
 set num_threads=1

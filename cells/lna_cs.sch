@@ -4,58 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=x}
-C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=d2}
-C {devices/iopin.sym} -600 -340 0 0 {name=p3 lab=ld2}
-C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=itrim}
-C {devices/iopin.sym} -600 -280 0 0 {name=p5 lab=modeb}
-C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=vss}
-T {CANCELLING STAGE} -600 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Cd model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=g2}
-C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=x}
-T {4.7 pF decoupling, so the divider onto M2 and its Miller part passes 0.9; bottom plate on x} -420 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 150 0 0 {name=Rg2 w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -200 120 0 0 {name=l3 lab=g2}
-C {devices/lab_pin.sym} -200 180 0 0 {name=l4 lab=itrim}
-T {4 kohm, 19 ns with Cd} -400 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M2r l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 270 0 1 {name=l5 lab=itrim}
-C {devices/lab_pin.sym} -420 300 0 0 {name=l6 lab=itrim}
-C {devices/lab_pin.sym} -380 330 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} -380 300 0 1 {name=l8 lab=vss}
-T {one M2 unit, two fingers, interleaved with M2; I2 = 20 I(k)} -360 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2[19:0] l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=d2}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=g2}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-T {20 units of 7.2 um at 4.2 mA (code 4, HG), for A = gm2 RL2 near 5} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 -150 0 0 {name=RL2a w=10e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 150 -180 0 0 {name=l13 lab=mid2}
-C {devices/lab_pin.sym} 150 -120 0 0 {name=l14 lab=d2}
-T {100 ohm lower segment; 10 um wide for 4 mA} 170 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 -300 0 0 {name=RL2b w=10e-6 l=1.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 150 -330 0 0 {name=l15 lab=ld2}
-C {devices/lab_pin.sym} 150 -270 0 0 {name=l16 lab=mid2}
-T {55 ohm upper segment, in series in LP only, so A holds at half the current} 170 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Msw l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l17 lab=mid2}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l18 lab=modeb}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l19 lab=ld2}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l20 lab=vdd}
-T {mode switch, on in HG; about 15 ohm across RL2b} 440 -290 0 0 0.2 0.2 {}
-T {WIRE LOAD ESTIMATES} 650 -60 0 0 0.3 0.3 {}
-C {devices/capa.sym} 650 50 0 0 {name=Cwx value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 650 20 0 0 {name=l21 lab=x}
-C {devices/lab_pin.sym} 650 80 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 750 50 0 0 {name=Cwd2 value=12f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 750 20 0 0 {name=l23 lab=d2}
-C {devices/lab_pin.sym} 750 80 0 0 {name=l24 lab=vss}
-C {devices/capa.sym} 850 50 0 0 {name=Cwg2 value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 850 20 0 0 {name=l25 lab=g2}
-C {devices/lab_pin.sym} 850 80 0 0 {name=l26 lab=vss}
-C {devices/capa.sym} 950 50 0 0 {name=Cwtrim value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 950 20 0 0 {name=l27 lab=itrim}
-C {devices/lab_pin.sym} 950 80 0 0 {name=l28 lab=vss}
+T {CANCELLING STAGE} -420 -340 0 0 0.35 0.35 {}
+C {devices/iopin.sym} -420 130 0 0 {name=p_x lab=x}
+C {devices/iopin.sym} -420 0 0 0 {name=p_d2 lab=d2}
+C {devices/iopin.sym} -420 -200 0 0 {name=p_ld2 lab=ld2}
+C {devices/iopin.sym} -420 330 0 0 {name=p_vb2 lab=vb2}
+C {devices/iopin.sym} 640 250 0 1 {name=p_d2r lab=d2r}
+C {devices/iopin.sym} -420 -260 0 0 {name=p_modeb lab=modeb}
+C {devices/iopin.sym} -420 -300 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} -420 420 0 0 {name=p_vss lab=vss}
+C {devices/lab_pin.sym} -420 -260 0 1 {name=l1 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} -420 -300 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=Cd model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
+N -420 130 -200 130 {lab=x}
+T {Cd: 4.7 pF decoupling, the divider onto M2 passes 0.9.} -400 160 0 0 0.18 0.18 {}
+T {Bottom plate on x, its 31 fF is in Cwx.} -400 180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2[19:0] l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -200 70 -100 70 {lab=g2}
+N -100 70 -100 100 {lab=g2}
+N -100 100 -20 100 {lab=g2}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rg2 w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N -100 100 -100 170 {lab=g2}
+C {devices/lab_pin.sym} -100 70 0 1 {name=l3 sig_type=std_logic lab=g2}
+T {Rg2: 4 kohm, 19 ns with Cd} -90 215 0 0 0.18 0.18 {}
+N -100 230 -100 330 {lab=vb2}
+N -420 330 -100 330 {lab=vb2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 330 0 0 {name=M2r l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -100 330 80 330 {lab=vb2}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 20 130 20 420 {lab=vss}
+N 120 360 120 420 {lab=vss}
+N -420 420 20 420 {lab=vss}
+N 20 420 120 420 {lab=vss}
+T {M2: 20 units of two 3.6 um fingers, 40 times M2r. At tt it runs 2.94 and 4.92 mA at codes 0 and 7 in HG,} 40 120 0 0 0.18 0.18 {}
+T {1.29 and 2.15 mA in LP; I2(7)/I2(0) is 1.68 and 1.67.} 40 140 0 0 0.18 0.18 {}
+T {M2r: one M2 finger, interleaved with M2. lna_bias servoes its drain to the replica load, so it copies} 140 350 0 0 0.18 0.18 {}
+T {M2's current at d2r within 0.061 V of d2 over both modes, codes 0 and 7 and every corner.} 140 370 0 0 0.18 0.18 {}
+N 20 70 20 0 {lab=d2}
+N -420 0 20 0 {lab=d2}
+C {sg13g2_pr/rppd.sym} 20 -50 0 0 {name=RL2a w=10e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 20 0 20 -20 {lab=d2}
+T {RL2a: 100 ohm lower segment, 10 um wide for 5 mA} 40 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 20 -140 0 0 {name=RL2b w=10e-6 l=1.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 20 -80 20 -110 {lab=mid2}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l6 sig_type=std_logic lab=mid2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -140 0 0 {name=Msw l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -110 160 -110 {lab=mid2}
+N 20 -170 160 -170 {lab=ld2}
+C {devices/lab_pin.sym} 120 -140 0 0 {name=l7 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 160 -140 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 20 -170 20 -200 {lab=ld2}
+N -420 -200 20 -200 {lab=ld2}
+T {RL2b: 55 ohm upper segment, in series in LP only} -240 -150 0 0 0.18 0.18 {}
+T {Msw: mode switch, on in HG} 190 -150 0 0 0.18 0.18 {}
+T {REPLICA LOAD OF M2R} 380 -60 0 0 0.35 0.35 {}
+N 120 300 120 250 {lab=d2r}
+N 120 250 400 250 {lab=d2r}
+N 400 250 640 250 {lab=d2r}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RCA w=0.5e-6 l=8.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 400 250 400 230 {lab=d2r}
+T {RCA: 40 times RL2a and the 7.5 ohm of the ld2 inductor, 4.3 kohm} 420 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 400 110 0 0 {name=RCB w=0.5e-6 l=4.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 400 170 400 140 {lab=midr}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l9 sig_type=std_logic lab=midr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 110 0 0 {name=MSWR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 400 140 540 140 {lab=midr}
+N 400 80 540 80 {lab=vdd}
+N 400 80 400 40 {lab=vdd}
+C {devices/lab_pin.sym} 400 40 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 110 0 0 {name=l11 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 540 110 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {RCB: 40 times RL2b, 2.2 kohm} 240 100 0 0 0.18 0.18 {}
+T {MSWR: Msw / 40, on in HG like Msw} 580 100 0 0 0.18 0.18 {}
+T {WIRE LOAD ESTIMATES} 700 -60 0 0 0.35 0.35 {}
+C {devices/capa.sym} 720 60 0 0 {name=Cwx m=1 value=41f lvs_ignore=open}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l13 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 720 90 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 820 60 0 0 {name=Cwd2 m=1 value=12f lvs_ignore=open}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l15 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 920 60 0 0 {name=Cwg2 m=1 value=6f lvs_ignore=open}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l17 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 920 90 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1020 60 0 0 {name=Cwd2r m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l19 sig_type=std_logic lab=d2r}
+C {devices/lab_pin.sym} 1020 90 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {Cwx carries 10 fF of route and 31 fF of the Cd bottom plate} 700 120 0 0 0.18 0.18 {}

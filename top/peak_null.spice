@@ -4,13 +4,13 @@
 
 * CORE
 xcg rfin d1 d2 vb1 vdd vss lna_cg
-xcs rfin d2 ld2 itrim modeb vdd vss lna_cs
+xcs rfin d2 ld2 vb2 d2r modeb vdd vss lna_cs
 xsum d1 d2 sum vb3 vdd vss lna_sum
 xtrim vbpt code0 code1 code2 itrim vdd vss lna_trim
 
 * BUFFER AND BIAS
 xbuf sum rfout ld5 vb5 vdd vss lna_buf
-xbias iref mode modeb vbpt vb1 vb3 vb5 vdd vss lna_bias
+xbias iref mode itrim d2r modeb vbpt vb2 vb1 vb3 vb5 vdd vss lna_bias
 
 * INDUCTORS
 * Lumped, outside the drawn core. Each has Q = 10 at 4 GHz, so R = 2 pi 4 GHz L / 10.

@@ -1,14 +1,12 @@
 * lna_trim block testbench
-.param vdd=1.2
 .param rdrive=1e12
 
 Vsup vdd 0 {vdd}
 
 * VBPT AS IN HIGH GAIN
-* Two units as a diode at 2 IU stand in for the vbpt source in lna_bias.
-Ibias vbpt 0 14.3u
-XMVBPT0 vbpt vbpt vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMVBPT1 vbpt vbpt vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* Six units as a diode at 6 IU stand in for the vbpt source in lna_bias.
+Ibias vbpt 0 10.7u
+XMVBPT vbpt vbpt vdd vdd sg13_lv_pmos w=24u l=1u ng=6 m=1
 
 xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
 
@@ -22,9 +20,10 @@ Rcode1 code1_drive code1 {rdrive}
 Vcode2 code2_drive 0 0
 Rcode2 code2_drive code2 {rdrive}
 
-* M2R STAND-IN
+* ITRIM DIODE STAND-IN
+* A copy of MDIODE2 in lna_bias.
 Vtrim itrim itrim_sense 0
-XM2R itrim_sense itrim_sense 0 0 sg13_lv_nmos w=7.2u l=0.13u ng=2 m=1
+XMDIODE2 itrim_sense itrim_sense 0 0 sg13_lv_nmos w=90u l=16u ng=15 m=1
 
 .control
 set num_threads=1
