@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 380 120 0 1 {name=l26 sig_type=std_logic lab=vdd}
 N 380 150 380 170 {lab=vbpt}
 N 380 170 220 170 {lab=vbpt}
 T {Six trim units as the vbpt diode in HG and 16 in LP, fed 3 units (10.7 uA):} 120 -120 0 0 0.18 0.18 {}
-T {IU is 1.89 uA in HG and 0.82 uA in LP at tt, a ratio of 0.43} 120 -100 0 0 0.18 0.18 {}
+T {LP runs M2 at 0.41 of HG (3.05 and 1.25 mA at code 0, tt)} 120 -100 0 0 0.18 0.18 {}
 T {MSWLP adds the ten LP units} 420 130 0 0 0.18 0.18 {}
 T {M2 SERVO} 560 -400 0 0 0.35 0.35 {}
 T {t2 is VDD less a 160x copy of RL2 and Msw carrying 7/15 of itrim, so it sits where d2 sits.} 560 -370 0 0 0.18 0.18 {}
@@ -89,8 +89,8 @@ N 580 50 620 50 {lab=itrim}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 620 130 620 160 {lab=vss}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {itrim diode, 15 long units, so the 7/15 copy holds} 480 160 0 0 0.18 0.18 {}
-T {its ratio within 3 % from code 0 to 7} 480 180 0 0 0.18 0.18 {}
+T {itrim diode, 15 units of 6u/16u; the long units keep the} 480 160 0 0 0.18 0.18 {}
+T {7/15 copy steady as t2 falls with the code} 480 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MSINK2 l=16u w=42u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l30 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 780 100 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -175,8 +175,8 @@ C {devices/lab_pin.sym} 1600 -160 0 0 {name=l53 sig_type=std_logic lab=sensd}
 C {devices/lab_pin.sym} 1760 -160 0 0 {name=l54 sig_type=std_logic lab=senst}
 C {devices/lab_pin.sym} 1640 -160 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 -160 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 0 0 0 {name=MLA l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 0 0 0 {name=MLB l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 0 0 0 {name=MLA l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 0 0 0 {name=MLB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1600 0 1580 0 {lab=na}
 N 1580 0 1580 -50 {lab=na}
 N 1580 -50 1640 -50 {lab=na}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 1640 60 0 0 {name=l61 sig_type=std_logic lab=vss}
 N 1800 30 1800 60 {lab=vss}
 C {devices/lab_pin.sym} 1800 60 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {PMOS pair on 0.4 of d2r and t2, so the inputs stay} 1560 90 0 0 0.18 0.18 {}
-T {in range from 0.39 to 1.13 V of d2; 1.8 uA a side} 1560 110 0 0 0.18 0.18 {}
+T {in range from 0.39 to 1.13 V of d2; 3.6 uA a side} 1560 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -300 0 0 {name=MPD l=4u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 -330 1980 -360 {lab=vdd}
 C {devices/lab_pin.sym} 1980 -360 0 0 {name=l63 sig_type=std_logic lab=vdd}
@@ -210,7 +210,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -160 0 0 {name=MCASM l=0.5u w=20u ng=4 m=1 m
 N 1980 -250 1980 -190 {lab=pm}
 C {devices/lab_pin.sym} 1940 -160 0 0 {name=l66 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 1980 -160 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=MMIDN l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=MMIDN l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1980 -130 1980 -30 {lab=nm}
 C {devices/lab_pin.sym} 1980 -30 0 1 {name=l68 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 1940 0 0 0 {name=l69 sig_type=std_logic lab=nb}
@@ -218,13 +218,13 @@ C {devices/lab_pin.sym} 1980 0 0 1 {name=l70 sig_type=std_logic lab=vss}
 N 1980 30 1980 60 {lab=vss}
 C {devices/lab_pin.sym} 1980 60 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {MCASM holds MMIDN near the VDS of MLB,} 1900 70 0 0 0.18 0.18 {}
-T {which took the servo offset from 13 to 2 mV} 1900 90 0 0 0.18 0.18 {}
+T {which took the offset at ff_hot, LP, code 0 from 13 to 2 mV} 1900 90 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -300 0 0 {name=MOUTP l=4u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2160 -330 2160 -360 {lab=vdd}
 C {devices/lab_pin.sym} 2160 -360 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 -300 0 0 {name=l73 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 2160 -300 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 0 0 0 {name=MOUTN l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 0 0 0 {name=MOUTN l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l75 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 2160 0 0 1 {name=l76 sig_type=std_logic lab=vss}
 N 2160 30 2160 60 {lab=vss}
@@ -238,7 +238,7 @@ N 2240 -130 2240 -80 {lab=vb2}
 N 2240 -20 2240 10 {lab=vss}
 C {devices/lab_pin.sym} 2240 10 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {Outputs at four times the pair current slew} 2180 40 0 0 0.18 0.18 {}
-T {vb2 and Cd at up to 14 uA} 2180 60 0 0 0.18 0.18 {}
+T {vb2 and Cd at up to 28 uA} 2180 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MPC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -330 2420 -360 {lab=vdd}
 C {devices/lab_pin.sym} 2420 -360 0 0 {name=l80 sig_type=std_logic lab=vdd}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 2700 -20 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {RH1 sets d1r at VDD less 0.16 V (3.57 uA in 44.8 kohm), as M1's d1;} 2580 300 0 0 0.18 0.18 {}
 T {RF1 then feeds 24 uA, of which MPULL1 takes 3.57 uA through MSHIFT1.} 2580 320 0 0 0.18 0.18 {}
 T {M1R, one 1 um finger, runs 20 uA; M1 reads 0.703 mA at tt, 0.683 to 0.718 mA over corners.} 2580 340 0 0 0.18 0.18 {}
-T {RS1 copies the 21 ohm of Ls at 1/35 of M1's current.} 2580 360 0 0 0.18 0.18 {}
+T {RS1 copies the drop across Ls's 21 ohm to within 1 mV.} 2580 360 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2860 -300 0 0 {name=RF1 w=0.5e-6 l=12.94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2860 -330 2860 -360 {lab=vdd}
 C {devices/lab_pin.sym} 2860 -360 0 0 {name=l93 sig_type=std_logic lab=vdd}
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 4980 -300 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5020 -300 0 1 {name=l163 sig_type=std_logic lab=vdd}
 N 5020 -270 5020 -200 {lab=mode}
 C {devices/lab_pin.sym} 5020 -200 0 0 {name=l164 sig_type=std_logic lab=mode}
-T {Weak pull-up, under 1 uA, an open pin reads HG} 4960 -240 0 0 0.18 0.18 {}
+T {Weak pull-up, an open pin reads HG} 4960 -240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -260 0 0 {name=MINVBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5220 -290 5220 -320 {lab=vdd}
 C {devices/lab_pin.sym} 5220 -320 0 0 {name=l165 sig_type=std_logic lab=vdd}

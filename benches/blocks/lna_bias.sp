@@ -143,13 +143,17 @@ meas tran mode_last when error_mode=0.01 fall=last from=1u to=1995n
 let settle_up_ns = up_last*1e9
 let settle_mode_ns = (mode_last - 1u)*1e9
 
-* Overshoot of each servo output after the mode step, in % of its step.
+* The M2 servo steps vb2 at the mode change, so its overshoot is a step
+* response. vb3 and vb5 move little themselves and take a kick through C3 and
+* C5 from d2 and sum, so their peak excursion is printed instead.
 meas tran vb2_min min v(xdut.vb2) from=1u to=1995n
 meas tran vb3_min min v(xdut.vb3) from=1u to=1995n
+meas tran vb3_max max v(xdut.vb3) from=1u to=1995n
 meas tran vb5_min min v(xdut.vb5) from=1u to=1995n
+meas tran vb5_max max v(xdut.vb5) from=1u to=1995n
 let overshoot_vb2_pct = 100*max(vb2_lp - vb2_min, 0)/abs(vb2_hg - vb2_lp)
-let overshoot_vb3_pct = 100*max(vb3_lp - vb3_min, 0)/abs(vb3_hg - vb3_lp)
-let overshoot_vb5_pct = 100*max(vb5_lp - vb5_min, 0)/abs(vb5_hg - vb5_lp)
-print settle_up_ns settle_mode_ns overshoot_vb2_pct overshoot_vb3_pct overshoot_vb5_pct
+let kick_vb3_mv = 1e3*max(vb3_max - vb3_lp, vb3_lp - vb3_min)
+let kick_vb5_mv = 1e3*max(vb5_max - vb5_lp, vb5_lp - vb5_min)
+print settle_up_ns settle_mode_ns overshoot_vb2_pct kick_vb3_mv kick_vb5_mv
 .endc
 .end
