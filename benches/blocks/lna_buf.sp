@@ -17,11 +17,9 @@ vc2 nc2 0 {vdd}
 rc2 nc2 code2 1k
 
 * BIAS
-xbias iref mode modeb vbpt vb1 vb3 vb5 vdd 0 lna_bias
-
-* The buffer's gate feed is a copy of vb5 with a step in series, so that the gate RC is
-* measured without the output impedance of lna_bias.
-evb5 vb5copy 0 vb5 0 1
+* The buffer's gate feed is a copy of vb5 from the whole amplifier below, with a step in
+* series, so that the gate RC is measured without the output impedance of lna_bias.
+evb5 vb5copy 0 xdut.vb5 0 1
 vstep vb5step vb5copy dc 0 pulse(0 {step} 1n 10p 10p 1u 2u)
 
 * BUFFER
@@ -37,11 +35,10 @@ iout 0 out dc 0 ac {aout}
 
 * WHOLE AMPLIFIER WITH A TONE
 * A -30 dBm 4 GHz tone from a 50-ohm source (20 mV peak open-circuit) sets the drain swing.
-iref2 vdd iref2 50u
 vtone tone 0 dc 0 sin(0 {tone} 4G)
 rsource tone rfin 50
 cpadin rfin 0 100f
-xdut rfin rfout vdd 0 iref2 mode code0 code1 code2 peak_null
+xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null
 cpadout2 rfout 0 100f
 rload2 rfout 0 50
 

@@ -11,28 +11,13 @@ vc1 code1 0 {b1*vdd}
 vc2 code2 0 {b2*vdd}
 
 * PART
-* A unit current drives x beside Ls, so M1's source sits at its real DC level. The
-* admittance of the part alone, pad included, is what is left after the Ls branch.
-iin 0 x dc 0 ac 1
-ls x nls 8.4n
-rls nls nsense 21.1
-vsense nsense 0 dc 0
-cpadin x 0 100f
-xcg x d1 d2 ld1 vb1 modeb vdd 0 lna_cg
-xcs x d2 ld2 itrim modeb vdd 0 lna_cs
-xsum d1 d2 sum vb3 vdd 0 lna_sum
-xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
-xbias iref mode modeb vbpt vb1 vb3 vb5 vdd 0 lna_bias
-xbuf sum out ld5 vb5 vdd 0 lna_buf
-rload out 0 50
-
-* PEAKING AND CHOKE
-lpk1 vdd npk1 1.5n
-rpk1 npk1 ld1 3.77
-lpk2 vdd npk2 3n
-rpk2 npk2 ld2 7.5
-lpk5 vdd npk5 4n
-rpk5 npk5 ld5 10.1
+* A unit current drives RFIN beside the part's own Ls, so M1's source sits at its real DC
+* level. The admittance of the part alone, pad included, is what is left after the Ls branch.
+iin 0 rfin dc 0 ac 1
+cpadin rfin 0 100f
+xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null
+cpadout rfout 0 100f
+rload rfout 0 50
 
 .control
 let gx_least = 1e6
@@ -52,10 +37,10 @@ foreach mode 1 0
     end
     reset
     op
-    let i_m1 = @n.xcg.xm1.nsg13_lv_nmos[ids]*1e3
+    let i_m1 = @n.xdut.xcg.xm1.nsg13_lv_nmos[ids]*1e3
     echo mode $mode code $code M1 at $&i_m1 mA
     ac lin 3 2G 6G
-    let gx = real((1 - i(vsense))/v(x))
+    let gx = real((1 - i(l.xdut.ls))/v(rfin))
     let gx_here = vecmin(gx)*1e3
     if gx_here < const.gx_least
       let const.gx_least = gx_here
@@ -73,7 +58,7 @@ alterparam b1 = 0
 alterparam b2 = 1
 reset
 ac lin 1 4G 4G
-let cx_pf = imag((1 - i(vsense))/v(x))/(2*pi*real(frequency))*1e12
+let cx_pf = imag((1 - i(l.xdut.ls))/v(rfin))/(2*pi*real(frequency))*1e12
 let gx_min_ms = const.gx_least
 print gx_min_ms cx_pf
 .endc
