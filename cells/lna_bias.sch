@@ -72,12 +72,12 @@ C {devices/lab_pin.sym} 340 120 0 0 {name=l25 sig_type=std_logic lab=hg}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l26 sig_type=std_logic lab=vdd}
 N 380 150 380 170 {lab=vbpt}
 N 380 170 220 170 {lab=vbpt}
-T {Six trim units as the vbpt diode in HG and 16 in LP, fed 3 units (10.7 uA):} 120 -120 0 0 0.18 0.18 {}
-T {LP runs M2 at 0.41 of HG (3.05 and 1.25 mA at code 0, tt)} 120 -100 0 0 0.18 0.18 {}
+T {Six trim units as the vbpt diode in HG and 16 in LP, fed 3 units (10.7 uA):} 120 440 0 0 0.18 0.18 {}
+T {LP runs M2 at 0.41 of HG (3.05 and 1.25 mA at code 0, tt)} 120 460 0 0 0.18 0.18 {}
 T {MSWLP adds the ten LP units} 420 130 0 0 0.18 0.18 {}
 T {M2 SERVO} 560 -400 0 0 0.35 0.35 {}
-T {t2 is VDD less a 160x copy of RL2 and Msw carrying 7/15 of itrim, so it sits where d2 sits.} 560 -370 0 0 0.18 0.18 {}
-T {The amplifier below moves vb2 until d2r, the drain of M2r on its own 40x copy, matches t2.} 560 -350 0 0 0.18 0.18 {}
+T {t2 is VDD less a 160x copy of RL2 and Msw carrying 7/15 of itrim, so it sits where d2 sits.} 560 300 0 0 0.18 0.18 {}
+T {The amplifier below moves vb2 until d2r, the drain of M2r on its own 40x copy, matches t2.} 560 320 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MDIODE2 l=16u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 100 560 100 {lab=itrim}
 N 560 100 560 50 {lab=itrim}
@@ -89,8 +89,8 @@ N 580 50 620 50 {lab=itrim}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 620 130 620 160 {lab=vss}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {itrim diode, 15 units of 6u/16u; the long units keep the} 480 160 0 0 0.18 0.18 {}
-T {7/15 copy steady as t2 falls with the code} 480 180 0 0 0.18 0.18 {}
+T {itrim diode, 15 units of 6u/16u; the long units keep the} 480 220 0 0 0.18 0.18 {}
+T {7/15 copy steady as t2 falls with the code} 480 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MSINK2 l=16u w=42u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l30 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 780 100 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -329,10 +329,10 @@ C {devices/lab_pin.sym} 3360 -80 0 0 {name=l110 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 3400 -80 0 1 {name=l111 sig_type=std_logic lab=vss}
 N 3400 -50 3400 -20 {lab=vss}
 C {devices/lab_pin.sym} 3400 -20 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {A stack of one-finger copies of M3a and M3b, with M3AR's gate on VDD} 3280 300 0 0 0.18 0.18 {}
-T {like the follower, so s3r sits at VDD less VGS like sum (within 0.014 V).} 3280 320 0 0 0.18 0.18 {}
-T {RF3 alone in LP, RF3 and RF3HG in HG, both with a 0.1 V drop set by RH3.} 3280 340 0 0 0.18 0.18 {}
-T {M3b reads 1.49 mA in HG and 0.79 mA in LP at tt, 1.37 to 1.60 mA in HG over corners.} 3280 360 0 0 0.18 0.18 {}
+T {A stack of one-finger copies of M3a and M3b, with M3AR's gate on VDD} 3280 420 0 0 0.18 0.18 {}
+T {like the follower, so s3r sits at VDD less VGS like sum (within 0.014 V).} 3280 440 0 0 0.18 0.18 {}
+T {RF3 alone in LP, RF3 and RF3HG in HG, both with a 0.1 V drop set by RH3.} 3280 460 0 0 0.18 0.18 {}
+T {M3b reads 1.49 mA in HG and 0.79 mA in LP at tt, 1.37 to 1.60 mA in HG over corners.} 3280 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 3560 -320 0 0 {name=RF3 w=0.5e-6 l=13.49e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 3560 -350 3560 -380 {lab=vdd}
 C {devices/lab_pin.sym} 3560 -380 0 0 {name=l113 sig_type=std_logic lab=vdd}
@@ -403,9 +403,9 @@ C {devices/lab_pin.sym} 4160 -80 0 0 {name=l139 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 4200 -80 0 1 {name=l140 sig_type=std_logic lab=vss}
 N 4200 -50 4200 -20 {lab=vss}
 C {devices/lab_pin.sym} 4200 -20 0 0 {name=l141 sig_type=std_logic lab=vss}
-T {d5r sits 0.06 V under VDD, within 0.05 V of M5's drain on its choke in both modes.} 4080 300 0 0 0.18 0.18 {}
-T {RF5 alone in LP, RF5 and RF5HG in HG; MPULL5 takes 7.1 uA through MSHIFT5.} 4080 320 0 0 0.18 0.18 {}
-T {M5 reads 2.87 mA in HG and 1.47 mA in LP at tt, 2.58 to 3.14 mA in HG over corners.} 4080 340 0 0 0.18 0.18 {}
+T {d5r sits 0.06 V under VDD, within 0.05 V of M5's drain on its choke in both modes.} 4080 540 0 0 0.18 0.18 {}
+T {RF5 alone in LP, RF5 and RF5HG in HG; MPULL5 takes 7.1 uA through MSHIFT5.} 4080 560 0 0 0.18 0.18 {}
+T {M5 reads 2.87 mA in HG and 1.47 mA in LP at tt, 2.58 to 3.14 mA in HG over corners.} 4080 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4360 -320 0 0 {name=RF5 w=0.5e-6 l=6.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4360 -350 4360 -380 {lab=vdd}
 C {devices/lab_pin.sym} 4360 -380 0 0 {name=l142 sig_type=std_logic lab=vdd}
