@@ -276,7 +276,7 @@ N 2700 -50 2700 -20 {lab=vss}
 C {devices/lab_pin.sym} 2700 -20 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {RH1 sets d1r at VDD less 0.16 V (3.57 uA in 44.8 kohm), as M1's d1;} 2580 300 0 0 0.18 0.18 {}
 T {RF1 then feeds 24 uA, of which MPULL1 takes 3.57 uA through MSHIFT1.} 2580 320 0 0 0.18 0.18 {}
-T {M1R, one 1 um finger, runs 20 uA; M1 reads 0.703 mA at tt, 0.683 to 0.718 mA over corners.} 2580 340 0 0 0.18 0.18 {}
+T {M1R, one 1 um finger, runs 20 uA; M1 reads 0.71 mA in HG and 0.69 mA in LP at tt, 0.67 to 0.72 mA over corners.} 2580 340 0 0 0.18 0.18 {}
 T {RS1 copies the drop across Ls's 21 ohm to within 1 mV.} 2580 360 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2860 -300 0 0 {name=RF1 w=0.5e-6 l=12.94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2860 -330 2860 -360 {lab=vdd}
@@ -403,9 +403,9 @@ C {devices/lab_pin.sym} 4160 -80 0 0 {name=l139 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 4200 -80 0 1 {name=l140 sig_type=std_logic lab=vss}
 N 4200 -50 4200 -20 {lab=vss}
 C {devices/lab_pin.sym} 4200 -20 0 0 {name=l141 sig_type=std_logic lab=vss}
-T {d5r sits 0.06 V under VDD, within 0.05 V of M5's drain on its choke in both modes.} 4080 540 0 0 0.18 0.18 {}
+T {d5r sits 0.06 V under VDD, within 0.055 V of M5's drain on its choke in both modes.} 4080 540 0 0 0.18 0.18 {}
 T {RF5 alone in LP, RF5 and RF5HG in HG; MPULL5 takes 7.1 uA through MSHIFT5.} 4080 560 0 0 0.18 0.18 {}
-T {M5 reads 2.87 mA in HG and 1.47 mA in LP at tt, 2.58 to 3.14 mA in HG over corners.} 4080 580 0 0 0.18 0.18 {}
+T {M5 reads 2.88 mA in HG and 1.47 mA in LP at tt, 2.59 to 3.16 mA in HG over corners.} 4080 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4360 -320 0 0 {name=RF5 w=0.5e-6 l=6.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4360 -350 4360 -380 {lab=vdd}
 C {devices/lab_pin.sym} 4360 -380 0 0 {name=l142 sig_type=std_logic lab=vdd}

@@ -37,8 +37,8 @@ N 20 130 20 420 {lab=vss}
 N 120 360 120 420 {lab=vss}
 N -420 420 20 420 {lab=vss}
 N 20 420 120 420 {lab=vss}
-T {M2: 20 units of two 3.6 um fingers, 40 times M2r. At tt it runs 3.05 and 4.89 mA at codes 0 and 7 in HG,} 40 120 0 0 0.18 0.18 {}
-T {1.25 and 2.01 mA in LP; I2(7)/I2(0) is 1.60 in both modes.} 40 140 0 0 0.18 0.18 {}
+T {M2: 20 units of two 3.6 um fingers, 40 times M2r. At tt it runs 3.07 and 4.92 mA at codes 0 and 7 in HG,} 40 120 0 0 0.18 0.18 {}
+T {1.27 and 2.02 mA in LP; I2(7)/I2(0) is 1.60 in both modes.} 40 140 0 0 0.18 0.18 {}
 T {M2r: one M2 finger, interleaved with M2. lna_bias servoes its drain to the replica load, so it copies} 140 350 0 0 0.18 0.18 {}
 T {M2's current at d2r within 0.061 V of d2 over both modes, codes 0 and 7 and every corner.} 140 370 0 0 0.18 0.18 {}
 N 20 70 20 0 {lab=d2}
