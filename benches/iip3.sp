@@ -1,6 +1,6 @@
 * peak-null two-tone test at 4.00 and 4.08 GHz
 .include ../top/peak_null.spice
-.param vdd=1.2
+* vdd comes from the corner; a .param here would override it.
 .options method=gear reltol=1e-4
 
 * SUPPLY, REFERENCE, PINS

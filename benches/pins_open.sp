@@ -1,6 +1,6 @@
 * peak-null power-up with MODE and CODE left open
 .include ../top/peak_null.spice
-.param vdd=1.2
+* vdd comes from the corner; a .param here would override it.
 .options method=gear reltol=1e-4
 
 vdd vdd 0 pwl(0 0 10n {vdd})

@@ -1,6 +1,6 @@
 * lna_buf gain into 50 ohm, fed from the summing-node impedance
 .include ../../top/peak_null.spice
-.param vdd=1.2 level=1 rsum=30 ain=1 aout=0 step=0 tone=0
+.param level=1 rsum=30 ain=1 aout=0 step=0 tone=0
 
 * SUPPLY, REFERENCE AND PINS
 * MODE and CODE go to lna_bias here and to the whole amplifier below. CODE is 7, the

@@ -1,6 +1,6 @@
 * lna_cg input admittance with its boost and loads
 .include ../../top/peak_null.spice
-.param vdd=1.2 hg=1 b0=0 b1=0 b2=1
+.param hg=1 b0=0 b1=0 b2=1
 
 * SUPPLY, REFERENCE, PINS
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * lna_sum weights and M3b headroom in the whole amplifier, HG, code 7
 .include ../../top/peak_null.spice
-.param vdd=1.2 ain=1 atest=0
+.param ain=1 atest=0
 
 * SUPPLY, REFERENCE, PINS
 vdd vdd 0 {vdd}
