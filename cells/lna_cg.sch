@@ -40,13 +40,13 @@ N 20 -30 20 -80 {lab=d1}
 N 20 -80 20 -120 {lab=d1}
 N 20 -80 120 -80 {lab=d1}
 N 120 -80 260 -80 {lab=d1}
-C {sg13g2_pr/rppd.sym} 20 -150 0 0 {name=RL1a w=2e-6 l=0.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RL1a 150 ohm; with Msw1 on, RL1 is 171 ohm in HG,
-which centres |rho| at 4 GHz on code 4 at tt} 40 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -150 0 0 {name=RL1a w=2e-6 l=0.80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL1a 138 ohm; with Msw1 on, RL1 is 158 ohm in HG,
+|rho| at 4 GHz 0.88 at code 7, tt (hg bench)} 40 -170 0 0 0.2 0.2 {}
 N 20 -180 20 -220 {lab=mid1}
-C {sg13g2_pr/rppd.sym} 20 -250 0 0 {name=RL1b w=2e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RL1b 150 ohm, in series in LP only, where d1 gain
-matters more than the balance} -300 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -250 0 0 {name=RL1b w=2e-6 l=0.503e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL1b 100 ohm, in series in LP only, where d1 gain
+matters more than the balance; 238 ohm in LP} -300 -330 0 0 0.2 0.2 {}
 N 20 -280 20 -340 {lab=ld1}
 N 20 -280 140 -280 {lab=ld1}
 N 20 -220 140 -220 {lab=mid1}

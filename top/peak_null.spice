@@ -16,8 +16,8 @@ xbias iref mode itrim d2r modeb vbpt vb2 vb1 vb3 vb5 vdd vss lna_bias
 * Lumped, outside the drawn core. Each has Q = 10 at 4 GHz, so R = 2 pi 4 GHz L / 10.
 ls rfin nls 8.4n
 rls nls vss 21.1
-lpk1 vdd npk1 1.5n
-rpk1 npk1 ld1 3.77
+lpk1 vdd npk1 2.5n
+rpk1 npk1 ld1 6.28
 lpk2 vdd npk2 3n
 rpk2 npk2 ld2 7.5
 lpk5 vdd npk5 4n
