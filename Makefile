@@ -7,7 +7,7 @@ PACKAGES := numpy scipy scikit-rf pytest matplotlib
 BENCHES := hg lp tran iip3 trim pins_open budget budget_lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
-CROSSING_BENCHES := hg lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
+CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 
 .PHONY: all venv netlists test signoff tt corners crossings budget plots clean
 
@@ -46,7 +46,7 @@ corners: venv netlists
 
 # Outside CI: every block bench and hg and lp once at each crossing, typed out as doc/crossings.md.
 crossings: venv netlists
-	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings"
 
 budget: venv netlists

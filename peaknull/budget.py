@@ -29,10 +29,10 @@ NODES = tuple(dict.fromkeys(node for _, low, high in STAGES for node in (low, hi
 GROUPS = (
     ("source", r"^rsource"),
     ("m1", r"xcg\.xm1\."),
-    ("rl1", r"xcg\.xrl1\."),
+    ("rl1", r"xcg\.(xrl1|xmsw1)"),
     ("rg1", r"xcg\.xrg1\."),
     ("m2", r"xcs\.xm2\["),
-    ("rl2", r"xcs\.(xrl2|xmsw)"),
+    ("rl2", r"xcs\.(xrl2|xmsw\.)"),
     ("m2_bias", r"xcs\."),
     ("ls", r"xdut\.rls"),
     ("peaking", r"xdut\.rpk"),

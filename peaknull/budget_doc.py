@@ -17,13 +17,13 @@ STAGES = (
 )
 GROUPS = (
     ("m2", "M2, the cancelling device"),
-    ("rl1", "RL1"),
+    ("rl1", "RL1 and its mode switch"),
     ("rl2", "RL2 and the mode switch"),
-    ("sum", "summing stage (M3a, M3b, Rg3)"),
-    ("buf", "buffer (M5, RD, RF, Rg5)"),
+    ("sum", "summing stage (M3a, M3b, Rg3a, Rg3)"),
+    ("buf", "buffer (M5, RF, Rg5)"),
     ("ls", "loss of Ls"),
     ("m1", "M1, the residue after cancellation"),
-    ("m2_bias", "M2r and Rg2"),
+    ("m2_bias", "Rg2, M2r and its replica load"),
     ("peaking", "loss of the peaking inductors"),
     ("rg1", "Rg1"),
     ("bias", "bias and trim"),
