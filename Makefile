@@ -46,8 +46,10 @@ corners: venv netlists
 
 # Outside CI: every block bench and hg and lp once at each crossing, typed out as doc/crossings.md.
 crossings: venv netlists
-	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
-	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings"
+	rm -rf build/crossings
+	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 \
+		--out build/crossings; status=$$?; \
+	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings" && exit $$status
 
 budget: venv netlists
 	signoff sim signoff/peak_null.toml budget --corner tt

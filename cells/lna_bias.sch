@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 3400 -20 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {A stack of one-finger copies of M3a and M3b, with M3AR's gate on VDD} 3280 420 0 0 0.18 0.18 {}
 T {like the follower, so s3r sits at VDD less VGS like sum (within 0.014 V).} 3280 440 0 0 0.18 0.18 {}
 T {RF3 alone in LP, RF3 and RF3HG in HG, both with a 0.1 V drop set by RH3.} 3280 460 0 0 0.18 0.18 {}
-T {M3b reads 1.49 mA in HG and 0.79 mA in LP at tt, 1.37 to 1.60 mA in HG over corners.} 3280 480 0 0 0.18 0.18 {}
+T {M3b reads 1.47 mA in HG and 0.97 mA in LP at tt, 1.35 to 1.58 mA in HG over corners.} 3280 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 3560 -320 0 0 {name=RF3 w=0.5e-6 l=11.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 3560 -350 3560 -380 {lab=vdd}
 C {devices/lab_pin.sym} 3560 -380 0 0 {name=l113 sig_type=std_logic lab=vdd}
@@ -405,7 +405,7 @@ N 4200 -50 4200 -20 {lab=vss}
 C {devices/lab_pin.sym} 4200 -20 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {d5r sits 0.06 V under VDD, within 0.055 V of M5's drain on its choke in both modes.} 4080 540 0 0 0.18 0.18 {}
 T {RF5 alone in LP, RF5 and RF5HG in HG; MPULL5 takes 7.1 uA through MSHIFT5.} 4080 560 0 0 0.18 0.18 {}
-T {M5 reads 2.88 mA in HG and 1.47 mA in LP at tt, 2.59 to 3.16 mA in HG over corners.} 4080 580 0 0 0.18 0.18 {}
+T {M5 reads 2.84 mA in HG and 1.70 mA in LP at tt, 2.55 to 3.12 mA in HG over corners.} 4080 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4360 -320 0 0 {name=RF5 w=0.5e-6 l=6.13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4360 -350 4360 -380 {lab=vdd}
 C {devices/lab_pin.sym} 4360 -380 0 0 {name=l142 sig_type=std_logic lab=vdd}

@@ -32,9 +32,9 @@ T {10 kohm, 6 ns with Cb} -260 80 0 0 0.2 0.2 {}
 N -100 90 -100 160 {lab=vb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {25 um, five fingers like its replica;
-0.67 mA from vb1 at tt (0.69 with the 50-ohm source),
-input conductance 21.7 to 30.6 mS in HG,
-17.3 mS least (LP, code 0, 6 GHz)} 40 20 0 0 0.2 0.2 {}
+0.71 mA from vb1 at tt with the 50-ohm source,
+input conductance 16.7 to 32.5 mS in HG at tt,
+13.5 mS least (LP, code 0, 6 GHz)} 40 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l2 lab=vss}
 N 20 -30 20 -80 {lab=d1}
 N 20 -80 20 -120 {lab=d1}

@@ -47,8 +47,8 @@ C {sg13g2_pr/rppd.sym} -150 90 0 0 {name=Rg3 w=0.5e-6 l=15.3e-6 model=rppd body=
 T {8 kohm, 19 ns with C3} -130 110 0 0 0.2 0.2 {}
 N -150 120 -150 160 {lab=vb3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3b l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {80 um, 16 fingers of the vb3 replica; 1.54 mA at tt (HG, code 7);
-keeps 0.18 V above VDSAT at ss_cold under a -30 dBm tone} 40 20 0 0 0.2 0.2 {}
+T {80 um, 16 fingers of the vb3 replica; 1.47 mA in HG and 0.97 mA in LP at tt;
+keeps 0.16 V above VDSAT at ss_cold under a -30 dBm tone (HG, code 7)} 40 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 N 20 30 20 220 {lab=vss}
 N -420 220 20 220 {lab=vss}

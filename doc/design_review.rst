@@ -20,9 +20,9 @@ the bench that the line names.
      - The d2 pole near 5 GHz and the coupling-cap dividers put S21 at 8 to 11 dB at 6 GHz and ss_hot in
        HG, about 6 dB in LP.
      - Serious
-     - Shunt peaking on RL2 (3 nH) and RD (4 nH), lumped at the top level. Coupling caps sized from the
-       measured dividers (0.90 to 0.96, tt), A taken with ro2. HG meets 12 dB at every corner; LP does
-       not yet, and stands in ``signoff/pending`` with three recorded attempts.
+     - Shunt peaking on RL2 (3 nH) and RL1 (2.5 nH), and a 4 nH choke on M5's drain, lumped at the top
+       level. Coupling caps sized from the measured dividers (0.94 to 0.97), A taken with ro2. HG S21 is
+       13.1 dB and LP S21 8.45 dB at ss_hot, their worst corners.
      - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
        (benches budget, budget_lp).
    * - R2
@@ -41,17 +41,18 @@ the bench that the line names.
      - The code pick by lowest noise figure always gives code 7; the ratio of the plan moved only 5% over
        the codes.
      - Serious
-     - The bench picks the code whose residue 1 - rho at 4 GHz is nearest zero. rho comes from the
-       summing weights solved from two excitations (the input and a test current across M1).
-     - hg and lp print ``rho`` and ``code``; ``tests/test_trim.py`` and ``tests/test_spbench.py`` pick
-       from unequal residues in both orders.
+     - The bench picks the code whose \|rho\| at 4 GHz is nearest 1 (R20 replaced the residue). rho
+       comes from the summing weights solved from two excitations (the input and a test current
+       across M1).
+     - hg and lp print ``rho_mag``, ``rho_deg``, ``residue`` and ``code``; ``tests/test_trim.py`` and
+       ``tests/test_spbench.py`` pick from unequal values in both orders.
    * - R5
      - A diode replica 0.3 to 0.4 V below its device's drain adds 0.4 to 0.7 mA, and LP reaches 6.9 to
        7.8 mW at code 7.
      - Serious
      - Replicas brought within 0.1 V of their device's drain; power measured at code 7.
-     - Rows power_hg and power_lp (bench tran, code 7); row replica_m2 (lna_cs block bench); the
-       lna_bias block bench prints the M1r and M5r errors (under 0.04 V at tt).
+     - Rows power_hg and power_lp (bench tran, code 7: 12.36 and 6.82 mW at tt); rows replica_m1,
+       replica_m2, replica_m3b and replica_m5 (bench replicas, see R19).
    * - R6
      - ngspice's resistor ``temp`` zeroes dtemp, and the load's noise adds to F: +0.4 dB at ss_hot,
        -0.3 dB at ss_cold.
@@ -79,9 +80,8 @@ the bench that the line names.
    * - R10
      - The follower's body effect leaves M3b 0.1 V above saturation at ss_cold.
      - Moderate
-     - M3a and M3b sized for at least 0.15 V of margin. Not met since M1 was raised to 0.76 mA: 0.087 V at
-       ss_cold, listed in ``signoff/pending``.
-     - Project row sum_margin on bench blk_sum at every corner.
+     - Superseded by R18: the follower's gate is AC-coupled from d1 and held at VDD.
+     - Project row sum_margin on bench blk_sum at every corner, with the tone.
    * - R11
      - One code pin serves two modes, and tran changed MODE without CODE.
      - Moderate
@@ -95,11 +95,11 @@ the bench that the line names.
    * - R13
      - Large gate-bias RC makes the transient set CI time.
      - Moderate
-     - Every gate-bias RC is under 20 ns (Rg2 with Cd, Rg3 with C3 and Rg5 with C5 are 19 ns). The replica
-       level shifters still take about 300 ns after power-up or a mode change, so tran opens its idle
-       windows 380 ns after each step.
-     - Bench tran (minutes = 20, about 2 minutes a corner); the lna_bias block bench prints its settling
-       time.
+     - Every gate-bias RC is under 20 ns (Rg2 with Cd and Rg3 with C3 are 19 ns, Rg5 with C5 11 to 17 ns).
+       The bias settles in up to 1.24 us after power-up and 0.86 us after a mode change (R22), so tran
+       opens its idle windows 1.29 us and 0.98 us after the steps.
+     - Bench tran (minutes = 20, about 12 minutes a corner); blk_bias and tran print the settling
+       times.
    * - R14
      - k and delta limits are inclusive at 1.0, so rounding could pass a tie.
      - Minor
@@ -110,6 +110,101 @@ the bench that the line names.
      - Minor
      - None: a stretch row, printed unmet with its figure.
      - Row iip3 (bench iip3).
+   * - R16
+     - LP S21 was 3.95 dB at ss_hot; a drain resistor on M5 that rises in LP lowers the buffer's gain.
+     - Serious
+     - M5's drain on a 4 nH choke (RD removed), peaking on RL1 through ld1 (2.5 nH), RL1 switched from
+       158 ohm in HG to 238 ohm in LP, LP current moved to the summing stage (0.97 mA) and the buffer
+       (1.70 mA) with M2 at 1.27 to 2.02 mA. LP S21 8.45 dB at ss_hot, 6.82 mW at tt, code 7.
+       The peaking with L 10% high and low at ss_hot and ff_cold moved S21 by about 0.1 dB and k
+       stayed above 14 (lp and hg benches on scratch copies of the netlist).
+     - Row s21_lp at every corner (bench lp); power_lp (bench tran); five LP attempts in
+       ``doc/failures.md``.
+   * - R17
+     - A layout slip of 20 fF per node took HG S21 under 12 dB at ss_hot; cap_cmim has no bottom plate.
+     - Serious
+     - Each MIM's bottom plate (0.01 fF/um2) is in the wire loads of its driven node: 31 fF of Cd on x,
+       Cb's 4 fF and C3's 16 fF on d2, C3a's 8 fF on d1, C5's 25 fF on sum, CF's and Cout's 36 fF on
+       ld5. HG S21 at ss_hot is 13.1 dB on the schematic.
+     - Row s21_hg at ss_hot (bench hg); the extracted core is not drawn yet (S1).
+   * - R18
+     - M3b left saturation under a -30 dBm tone at ss_cold (-0.020 V).
+     - Serious
+     - M3a's gate AC-coupled from d1 by C3a and held at VDD through Rg3a; sum sits at VDD - VGS3a.
+       M3b keeps 0.159 V under the tone at ss_cold.
+     - Project row sum_margin (bench blk_sum, a transient with the tone, HG, code 7).
+   * - R19
+     - Replicas copied their devices at one state only; M2's trim ratio was 1.46 against 35/21.
+     - Serious
+     - Each replica's drain is fed from VDD through an rppd and held by a common-gate shifter at a ratioed
+       drop under VDD; M1r has a copy of Ls's resistance in its source; the M3b replica is a stack of an
+       M3a copy on an M3b copy. M2r sits on a 40 times copy of RL2 and its switch, and a servo
+       amplifier holds it at the level of a 160 times copy carrying a copy of itrim. Replica errors are
+       at most 0.061 V; the trim ratio is 1.59 to 1.62 except LP at ff_hot (1.561, listed).
+     - Project rows replica_m1, replica_m2, replica_m3b, replica_m5, trim_ratio_hg and trim_ratio_lp
+       (bench replicas, both modes, codes 0 and 7); blk_bias prints the servo's overshoot.
+   * - R20
+     - The residue pick followed a phase that no code moves.
+     - Serious
+     - The pick takes \|rho\| at 4 GHz nearest 1. RL1 sets the centre; \|rho\| at code 7 is 0.88 at tt,
+       0.71 at ss_hot and 1.01 at ff_cold (code 4), so balance_hg misses at tt, ss_hot and ss_cold with
+       the code at its end stop. Centring at tt cost HG S21 at ss_hot (12.49 dB) and LP gain.
+     - Project row balance_hg (bench hg); ``tests/test_trim.py`` (pick_balance: both orders, a tie, an
+       end stop, garbled input). Listed in ``signoff/pending`` with three attempts.
+   * - R21
+     - Bias devices ran out of saturation (MFEED1 -0.022 V at ff_hot, MSHIFT5 after a mode change).
+     - Moderate
+     - Every bias and mirror device is checked in both modes; the least margin is 0.055 V (MDIODE2,
+       ff_hot).
+     - Project row bias_margin (bench blk_bias, which names the device).
+   * - R22
+     - The mode change stepped RFOUT by 92 mV and took about 230 ns.
+     - Moderate
+     - Stated as a blanking time: 1.3 us after power-up and 0.9 us after a mode change. The step on
+       RFOUT is 12 to 30 mV.
+     - Bench tran prints settle_up_ns, settle_mode_ns and mode_step_mv.
+   * - R23
+     - Comments and notes claimed figures that the circuit did not measure.
+     - Moderate
+     - Each sheet note gives the figure of the current circuit and its bench; ``doc/budget.md`` is typed
+       out again by ``make budget``.
+     - Reading the sheets against the benches named in them.
+   * - R24
+     - The hg and lp benches kept no ngspice log.
+     - Minor
+     - Each command bench keeps its deck's log in the run folder; hg and lp print log_gmin_lines and
+       log_warning_lines.
+     - ``tests/test_spice.py`` (log counts); the README says what the logs show.
+   * - R25
+     - G was held only in HG at code 4.
+     - Moderate
+     - blk_cg takes G in both modes at codes 0 and 7. LP at code 0 reads 12.3 to 14.7 mS at 6 GHz,
+       under 18 mS, while S11 in LP is -12.3 dB or better.
+     - Project row gx_min (bench blk_cg); listed in ``signoff/pending``.
+   * - R26
+     - A bare ngspice loop of alterparam and reset draws agauss anew; another netlist takes the seed's
+       draws in another order.
+     - Minor
+     - Not a fault of the benches: each mismatch sample picks its code inside its own ngspice run.
+       It binds the model, which is not built yet.
+     - Row nf_hg_mismatch (30 seeds).
+   * - R27
+     - The 3 dB pad's figures.
+     - Minor
+     - None needed: the pad has L = 2 exactly, for which 3.49 and 2.73 dB hold.
+     - ``tests/test_pad.py``.
+   * - R28
+     - The README's two commands failed in a fresh clone (no skrf, no pytest).
+     - Moderate
+     - ``make venv`` builds build/venv with numpy, scipy, scikit-rf, pytest and matplotlib; ``make tt``
+       and ``make test`` depend on it, and the bench commands use its Python.
+     - Both commands run in a fresh clone with an empty HOME, and ``.ci/run`` calls ``make test``.
+   * - R29
+     - Sheets joined devices by labels alone; lna_bias was typed out by a generator.
+     - Minor
+     - Every hand-drawn sheet is drawn with wires in signal-flow order; lna_bias is drawn by hand and
+       its generator is gone. lna_trim's generator stays, for its regular array.
+     - ``make netlists``; the netlists were read device by device.
    * - S1
      - The core cells pass DRC, LVS and extraction one by one while the wires for ``x``, d1, d2 and itrim
        between them never exist in layout; 40 fF on d2 lowers its pole by about 19%.

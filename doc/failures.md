@@ -36,8 +36,9 @@ for the design as it was at that step.
   4 GHz.
 - Tried: a 96 fF phase-matching capacitor on d1 brought rho to 1.08 - 0.29j, but cost 1.9 dB of S21 and
   gained no noise figure, because M1 contributes under 1% of F once the boost divides its noise.
-- Status: open. The first cut keeps the circuit without the capacitor; the noise budget shows the
-  residue is not what limits the noise figure.
+- Status: the pick no longer uses the residue (see "Trim pick follows the residue phase"). The phase
+  has grown since, to about -62 degrees in HG at tt with 2.5 nH of peaking on RL1, and the noise
+  budget still shows that M1's residue is not what limits the noise figure.
 
 ## Bias slow to settle after a mode change
 - Seen: in the transient the LP supply current fell from 9.1 mA to 6.2 mA over 250 ns after MODE went
@@ -74,19 +75,94 @@ These are the attempts on the row s21_lp, all at tt on the schematic, with power
   so it was kept.
 - The larger RL2 step of attempt 5 raised A in LP but lowered the d2 pole, so S21 at 6 GHz fell, and
   rho dropped from 0.46 to 0.40 with the added phase. It was undone.
-- Status: open, listed in signoff/pending. An LP load switch on RD like the one on RL2 is the next
-  thing to try; it needs MODE in lna_buf, a change of the plan's ports.
+- Status: met since, by the choke load of M5, the RL1 mode switch and the new LP allocation (see
+  "LP S21 with the choke buffer" below).
 
 ## Summing stack headroom at ss_cold
 - Seen: once M1 ran at 0.76 mA, d1 sat 0.2 V below VDD and M3b kept only 0.087 V above saturation at
   ss_cold (lna_sum block bench), against 0.15 V.
 - Tried: M3a at 160 um (0.129 V), and M3a and M3b at 120 um with the replica ratio moved to keep
   1.5 mA (0.131 V). Both cut HG S21 at ss_hot to 11.6 and 11.7 dB, under its 12 dB row.
-- Status: open, listed in signoff/pending.
+- Fix: M3a's gate is AC-coupled from d1 by C3a (1.2 pF) and held at VDD through Rg3a, so sum sits at
+  VDD - VGS3a. blk_sum now measures M3b's margin under a -30 dBm 4 GHz tone: 0.159 V at ss_cold,
+  0.320 V at tt (HG, code 7).
 
 ## Trim pick follows the residue phase
 - Seen: over the eight codes |1 - rho| at 4 GHz moves by under 1% (0.699 to 0.705 in LP), so the pick
   lands on code 0 or 7 depending on the corner.
 - Cause: the residue is set by the phase of rho, not its magnitude (see the cancellation residue above),
   and the code moves only the magnitude.
-- Status: open. The pick follows its definition; the phase must come down first.
+- Fix: the pick now takes the code whose |rho| at 4 GHz is nearest 1, the balance
+  gm2 RL2 = (1+A) gm1 RL1 in magnitude, and prints the phase and the residue beside it.
+
+## Decks ran at 1.2 V at every corner
+- Seen: a two-line ngspice test showed that the last `.param vdd` wins. tran, iip3, pins_open and the
+  lna_buf, lna_cg and lna_sum block benches set `.param vdd=1.2` after the sign-off header, so their
+  corner runs, the first cut's `function` row among them, simulated 1.2 V at ss and ff.
+- Fix: no deck sets vdd; it comes from the corner.
+
+## M5 current off once RD was removed
+- Seen: with M5's drain on the choke, M5 drew 3.18 mA in HG in place of 2.9 mA and 1.10 mA in LP
+  (first-cut bias, operating point at tt).
+- Cause: the drain moved to about VDD - 0.03 V while the replica's drain stayed at VDD - 0.31 V.
+- Fix: the M5 replica's drain is now held 0.06 V under VDD (replica bench: within 0.053 V of M5's
+  drain at every corner).
+
+## Buffer gate RC over 20 ns
+- Seen: 27.9 ns with Rg5 at 3.95 kohm (blk_buf, tt, a step through lna_bias).
+- Fix: Rg5 to 2.5 kohm, 13.8 ns at tt and 11 to 17 ns over the corners (blk_buf).
+
+## Balance against S21 and noise
+- Seen: RL1 at 171 ohm with 1.5 nH of peaking centred |rho| at code 4 in HG at tt (0.996), but NF at
+  tt rose from 3.49 to 4.08 dB, ff_hot picked code 0 with S21 of 11.41 dB and NF of 5.18 dB (old
+  buffer), and LP S21 fell to 6.9 dB at ss_hot (hg and lp at tt, ss_hot, ff_hot).
+- Cause: a lower RL1 lowers the d1 path, so M2, the summing stage and the buffer reach the input
+  more. M1's own share of F - 1 after the boost is under 0.12, so the balance buys little noise.
+- A narrower M3a raised w2/w1 (|rho| 0.95 at RL1 = 260 ohm) but left M3b 0.018 to 0.143 V above
+  saturation under the tone at ss_cold (M3a 20 to 60 um).
+- Status: balance_hg is listed in signoff/pending; see the three attempts there.
+
+## G under 18 mS in LP at code 0
+- Seen: blk_cg reads 12.3 mS at ss_hot and 13.5 mS at tt, always in LP at code 0 and 6 GHz; HG stays
+  at 16.7 mS or more at tt (five-corner run).
+- Cause: A falls in LP, where M2 runs at 1.27 mA at code 0, and the larger LP load on d1 lowers the
+  common-gate input conductance at 6 GHz.
+- Tried: Cb from 0.26 to 0.6 pF (+0.5 mS), less peaking on d1 (2 nH to none: 17.0 to 18.1 mS at tt on
+  the earlier RL1), a wider M1 (30 um drew 0.92 mA, over the current budget).
+- Status: listed in signoff/pending. S11 in LP stays at -12.3 dB or better at every corner.
+
+## LP S21 with the choke buffer
+These are the attempts on s21_lp after the review's repairs, lp bench on the schematic at ss_hot.
+
+| attempt | change | LP S21 at ss_hot | LP NF at ss_hot |
+|---|---|---|---|
+| 1 | allocation currents (summing 0.8 mA, buffer 1.6 mA), RL1 171 ohm, 1.5 nH on ld1 | 6.9 dB | 6.73 dB |
+| 2 | RL1 in two segments with a PMOS switch, 300 ohm in LP | 7.6 dB | 6.15 dB |
+| 3 | RL1b of 250 and 350 ohm in LP | 7.4 and 7.2 dB | 6.08 and 6.06 dB |
+| 4 | the drawn replica bias, summing 0.97 mA and buffer 1.70 mA in LP at tt | 7.7 dB | 6.13 dB |
+| 5 | 2.5 nH on ld1, RL1b 100 ohm, RL1a 138 ohm (kept) | 8.45 dB | 6.01 dB |
+
+- 4.5 nH on ld2 in place of 3 nH gave 7.8 dB with HG picking code 2; 3.5 nH on ld1 gave 8.6 dB but
+  |rho| fell to 0.66 in HG at tt.
+- LP power at tt and code 7 is now 6.82 mW (tran), inside 7 mW but over the 6.65 mW of the budget's
+  5% margin.
+
+## Trim ratio compressed in the itrim mirror
+- Seen: with 2 um units in the itrim sink, I2(7)/I2(0) read 1.52 to 1.55 at tt, because the sink's VDS
+  (t2) falls 0.25 V from code 0 to code 7.
+- Tried: a wide-swing cascode gave 1.61 to 1.71 but left the cascodes 0.05 to 0.14 V under
+  saturation at four corners (t2 falls to 0.39 V at ss_hot, HG, code 7).
+- Fix: 16 um units, 1.59 to 1.62 in both modes at every corner except LP at ff_hot, 1.561, listed.
+
+## Servo amplifier offset
+- Seen: 13 mV of offset at ff_hot, LP, code 0, from the VDS of the mirror device, and the servo tail
+  0.056 V under saturation at ss_cold with a divider ratio of 0.65.
+- Fix: a cascode on the mirror (2 mV), and a divider ratio of 0.4.
+
+## Bias settling near 1 us
+- Seen: tran measures 0.94 to 1.24 us from the end of the supply ramp and 0.60 to 0.86 us after the
+  mode change (supply current within 1%), against about 0.3 us for the first cut.
+- Cause: d2 and sum kick vb3 and vb5 by up to 150 mV through C3 and C5 at a mode change, and the
+  shift loops recover at a rate set by the 1 um replicas' gm. Larger replicas cost bias current.
+- Status: stated as a blanking time in the README; tran opens its windows 1.29 us after power-up and
+  0.98 us after the mode change.
