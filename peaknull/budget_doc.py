@@ -39,21 +39,22 @@ source resistor (held at 290 K), so the lines add up to F - 1. The devices sit a
 temperature.
 
 The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` and the LP tables from
-`signoff sim signoff/peak_null.toml budget_lp --corner tt` (both run `python3 -m peaknull.budget`).
-`make budget` runs both and types out this file with `python3 -m peaknull.budget_doc`.
+`signoff sim signoff/peak_null.toml budget_lp --corner tt` (both run `build/venv/bin/python -m peaknull.budget`).
+`make budget` runs both and types out this file with `build/venv/bin/python -m peaknull.budget_doc`.
 """
 
 TAIL = """
 ## Reading the budget
 
 - M2 is the largest noise term in both modes, once the boost and the cancellation have taken M1 down
-  to a few percent of F - 1 in HG. More M2 current is the direct way to a lower noise figure.
-- RL1 is the second term in HG up to 4 GHz. Its share falls as RL1 rises, which is one reason the
-  cancelling ratio rho sits below 1 (doc/failures.md). At 6 GHz in HG the summing stage comes ahead of
-  it, and in LP both the summing stage and the buffer do.
+  to a few percent of F - 1 in HG below 4 GHz. More M2 current is the direct way to a lower noise
+  figure.
+- RL1 is the second term in HG up to 4 GHz. At 6 GHz in HG M1's residue and the summing stage come
+  ahead of it, because rho lags by about 64 degrees at 4 GHz and the cancellation is partial.
+- In LP the summing stage and the buffer grow toward 6 GHz, where the summing node has lost about 40%
+  of its 2 GHz gain. The buffer on its choke gains 0.75 to 0.92 into 50 ohm in LP and 1.10 to 1.35 in
+  HG.
 - The dividers onto M2, M3b and M5 pass 0.90 to 0.96 in both modes.
-- In LP the buffer gains about 0.5 into 50 ohm at 1.1 mA, and the summing node loses over 40% of its
-  gain between 2 and 6 GHz. These two set the LP S21 at 6 GHz, which misses its 8 dB row.
 """
 
 

@@ -28,7 +28,6 @@ on the schematic, without mismatch, from
 Each cell gives the row's figure; a figure that misses its limit is marked "missed". The hg and lp
 benches search all eight codes in the run, pick the code with |rho| nearest 1, and take k and delta
 over every code; the block benches hold their rows at codes 0 and 7 in both modes where they say so.
-
 """
 
 
@@ -94,7 +93,7 @@ def document(found, bounds, command):
             value = found[(row, corner)]
             cells.append(f"{value:.4g} {unit}".strip() + (" missed" if missed(value, bounds[row]) else ""))
         name = f"{row} (stretch)" if stretch else row
-        lines.append(f"| {name} | {limit} {unit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {f'{limit} {unit}'.strip()} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

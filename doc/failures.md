@@ -166,3 +166,10 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
   shift loops recover at a rate set by the 1 um replicas' gm. Larger replicas cost bias current.
 - Status: stated as a blanking time in the README; tran opens its windows 1.29 us after power-up and
   0.98 us after the mode change.
+
+## HG and LP S21 at the slow, hot, low-resistance crossing
+- Seen: at ss_hot with the passives at bcs (`make crossings`, ss_hot_rlow) HG S21 read 11.94 dB and LP
+  S21 7.88 dB, under their 12 and 8 dB rows, while ss_hot itself gave 13.1 and 8.45 dB.
+- Cause: RL1 and RL2 at their low corner lower both paths' gain at the slow, hot corner.
+- Fix: the buffer runs at 3.14 mA in HG and 1.78 mA in LP at tt (from 2.84 and 1.70 mA). The crossing
+  now reads 12.49 and 8.09 dB, and ss_hot 13.66 and 8.66 dB. LP power at tt is 6.91 mW.
