@@ -9,7 +9,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 
-.PHONY: all venv netlists test signoff tt corners crossings budget plots clean
+.PHONY: all venv netlists test signoff tt corners crossings peaking budget plots clean
 
 all: venv netlists
 
@@ -50,6 +50,10 @@ crossings: venv netlists
 	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 \
 		--out build/crossings; status=$$?; \
 	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings" && exit $$status
+
+# Outside CI: hg and lp at ss_hot and ff_cold with each peaking inductor 10% low and high.
+peaking: venv netlists
+	bash benches/peaking.sh
 
 budget: venv netlists
 	signoff sim signoff/peak_null.toml budget --corner tt

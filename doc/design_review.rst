@@ -22,7 +22,7 @@ the bench that the line names.
      - Serious
      - Shunt peaking on RL2 (3 nH) and RL1 (2.5 nH), and a 4 nH choke on M5's drain, lumped at the top
        level. Coupling caps sized from the measured dividers (0.94 to 0.97), A taken with ro2. HG S21 is
-       13.1 dB and LP S21 8.45 dB at ss_hot, their worst corners.
+       13.66 dB and LP S21 8.66 dB at ss_hot, their worst corners.
      - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
        (benches budget, budget_lp).
    * - R2
@@ -51,7 +51,7 @@ the bench that the line names.
        7.8 mW at code 7.
      - Serious
      - Replicas brought within 0.1 V of their device's drain; power measured at code 7.
-     - Rows power_hg and power_lp (bench tran, code 7: 12.36 and 6.82 mW at tt); rows replica_m1,
+     - Rows power_hg and power_lp (bench tran, code 7: 12.72 and 6.91 mW at tt); rows replica_m1,
        replica_m2, replica_m3b and replica_m5 (bench replicas, see R19).
    * - R6
      - ngspice's resistor ``temp`` zeroes dtemp, and the load's noise adds to F: +0.4 dB at ss_hot,
@@ -115,17 +115,17 @@ the bench that the line names.
      - Serious
      - M5's drain on a 4 nH choke (RD removed), peaking on RL1 through ld1 (2.5 nH), RL1 switched from
        158 ohm in HG to 238 ohm in LP, LP current moved to the summing stage (0.97 mA) and the buffer
-       (1.70 mA) with M2 at 1.27 to 2.02 mA. LP S21 8.45 dB at ss_hot, 6.82 mW at tt, code 7.
-       The peaking with L 10% high and low at ss_hot and ff_cold moved S21 by about 0.1 dB and k
-       stayed above 14 (lp and hg benches on scratch copies of the netlist).
-     - Row s21_lp at every corner (bench lp); power_lp (bench tran); five LP attempts in
-       ``doc/failures.md``.
+       (1.78 mA) with M2 at 1.27 to 2.02 mA. LP S21 8.66 dB at ss_hot, 6.91 mW at tt, code 7.
+       With each peaking inductor and the choke 10% low and high at ss_hot and ff_cold, HG S21 stays
+       at 13.24 dB or more, LP S21 at 8.46 dB or more, and k at 7.49 or more (``doc/peaking.md``).
+     - Row s21_lp at every corner (bench lp); power_lp (bench tran); ``make peaking``; five LP
+       attempts in ``doc/failures.md``.
    * - R17
      - A layout slip of 20 fF per node took HG S21 under 12 dB at ss_hot; cap_cmim has no bottom plate.
      - Serious
      - Each MIM's bottom plate (0.01 fF/um2) is in the wire loads of its driven node: 31 fF of Cd on x,
        Cb's 4 fF and C3's 16 fF on d2, C3a's 8 fF on d1, C5's 25 fF on sum, CF's and Cout's 36 fF on
-       ld5. HG S21 at ss_hot is 13.1 dB on the schematic.
+       ld5. HG S21 at ss_hot is 13.66 dB on the schematic.
      - Row s21_hg at ss_hot (bench hg); the extracted core is not drawn yet (S1).
    * - R18
      - M3b left saturation under a -30 dBm tone at ss_cold (-0.020 V).
@@ -161,7 +161,7 @@ the bench that the line names.
      - The mode change stepped RFOUT by 92 mV and took about 230 ns.
      - Moderate
      - Stated as a blanking time: 1.3 us after power-up and 0.9 us after a mode change. The step on
-       RFOUT is 12 to 30 mV.
+       RFOUT is 13 to 32 mV.
      - Bench tran prints settle_up_ns, settle_mode_ns and mode_step_mv.
    * - R23
      - Comments and notes claimed figures that the circuit did not measure.

@@ -4,20 +4,23 @@ peak-null is a 2 to 6 GHz low-noise amplifier for the receive path of a multi-ba
 with sg13_lv devices and one 1.08 to 1.32 V supply. The input is a common-gate stage whose gm is
 boosted by a capacitor from the inverting output of a common-source cancelling stage, so a 50-ohm match
 holds at a fraction of the usual current. The cancelling stage senses the input through a decoupling
-capacitor, and a summing stage adds the two paths with equal weights, which cancels the common-gate
-device's channel noise when A Rs = RL1. A 3-bit code on the cancelling stage's bias current restores
-that balance over process and temperature, and a MODE pin selects high gain (HG) or low power (LP).
+capacitor, and a summing stage adds the two paths: a source follower AC-coupled from the common-gate
+drain, stacked on a common-source device AC-coupled from the cancelling drain. The common-gate device's
+channel noise cancels when A Rs = RL1. A 3-bit code on the cancelling stage's bias current holds that
+balance over process and temperature, and a MODE pin selects high gain (HG) or low power (LP). The
+buffer drives 50 ohm from a drain fed by a lumped choke.
 
 ```
-  RFIN --+-- x ----------------- M1 source      (lna_cg)
-         |                       M1 gate g1 <---- Cb ----+
-         |                       M1 drain d1 ------------|----> M3a follower   (lna_sum)
-         |                                               |
-         +-- Cd -- g2 -- M2 (20 units), drain d2 --------+----> M3b via C3
-         |          ^    RL2 + Msw, peaking at ld2 (lna_cs)            |
-         Ls         | itrim into M2r                                  sum --> M5, RD, RF --> Cout --> RFOUT
-         |          |                                                        (lna_buf, peaking at ld5)
-        VSS       lna_trim (CODE[2:0]) <-- vbpt -- lna_bias (mirrors, MODE) <-- IREF
+  RFIN --+-- x ----------------- M1 source                           (lna_cg)
+         |                       M1 gate g1 <---- Cb ---------+
+         |                       M1 drain d1, RL1a + RL1b/Msw1, peaked at ld1 --> C3a --> M3a (gate at VDD)
+         |                                                    |
+         +-- Cd -- g2 -- M2 (20 units), drain d2 -------------+--> C3 --> M3b     (lna_sum)
+         |          ^    RL2 + Msw, peaked at ld2 (lna_cs)                 |
+         Ls         | vb2 (servo on M2r and its replica load d2r)          sum --> C5 --> M5, RF --> Cout --> RFOUT
+         |          |                                                              (lna_buf, choke at ld5)
+        VSS       lna_bias (replicas, servo, MODE) <-- itrim -- lna_trim (CODE[2:0]) <-- vbpt
+                      ^ IREF
 ```
 
 ## Results
@@ -25,64 +28,94 @@ that balance over process and temperature, and a MODE pin selects high gain (HG)
 Each figure is the worst over the five corners of the specification (tt; ss_hot and ss_cold at
 1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-seed mismatch samples at tt for
 nf_hg_mismatch, from `signoff run signoff/peak_null.toml` on the schematic. The table is typed out by
-`python3 -m peaknull.results build/signoff/peak_null/report.json` from that run's report. Rows from
-cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The core is not
-drawn yet, so no figure is extracted, and the model is not built.
+`build/venv/bin/python -m peaknull.results build/signoff/peak_null/report.json` from that run's report.
+Rows from cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The core
+is not drawn yet, so no figure is extracted, and the model is not built. The unmet rows stand in
+`signoff/pending` with their attempts.
 
 | row | worst figure | limit | at | source | verdict |
 |---|---|---|---|---|---|
-| s21_hg | 12.98 dB | at least 12 | ss_hot | schematic | met |
-| nf_hg | 4.701 dB | at most 5 | ff_hot | schematic | met |
-| nf_hg_mismatch | 3.903 dB | at most 5 | tt sample 4 | schematic | met |
-| s11_hg | -13.05 dB | at most -8 | ss_cold | schematic | met |
-| k_hg | 15.64 | at least 1 | ff_cold | schematic | met |
-| delta_hg | 0.5328 | at most 1 | ss_hot | schematic | met |
-| s21_lp | 3.95 dB | at least 8 | ss_hot | schematic | unmet |
-| nf_lp | 6.41 dB | at most 6.5 | ss_hot | schematic | met |
-| s11_lp | -13.51 dB | at most -8 | ss_cold | schematic | met |
-| k_lp | 26.24 | at least 1 | ff_cold | schematic | met |
-| delta_lp | 0.6188 | at most 1 | ss_hot | schematic | met |
-| power_hg | 12.78 mW | at most 14 | tt | schematic | met |
-| power_lp | 6.67 mW | at most 7 | tt | schematic | met |
-| function_tt | 15.69 dB | at least 12 | tt | schematic | met |
-| function | 14.37 dB | at least 12 | ss_hot | schematic | met |
-| quiet | 0.000288 mV | at most 1 | ss_cold | schematic | met |
+| s21_hg | 13.66 dB | at least 12 | ss_hot | schematic | met |
+| nf_hg | 4.724 dB | at most 5 | ff_hot | schematic | met |
+| nf_hg_mismatch | 4.053 dB | at most 5 | tt sample 8 | schematic | met |
+| s11_hg | -10.22 dB | at most -8 | ff_cold | schematic | met |
+| k_hg | 7.813 | at least 1 | ff_cold | schematic | met |
+| delta_hg | 0.6165 | at most 1 | ss_hot | schematic | met |
+| s21_lp | 8.664 dB | at least 8 | ss_hot | schematic | met |
+| nf_lp | 5.997 dB | at most 6.5 | ss_hot | schematic | met |
+| s11_lp | -12.29 dB | at most -8 | ss_cold | schematic | met |
+| k_lp | 12.48 | at least 1 | ff_cold | schematic | met |
+| delta_lp | 0.69 | at most 1 | ss_hot | schematic | met |
+| power_hg | 12.72 mW | at most 14 | tt | schematic | met |
+| power_lp | 6.912 mW | at most 7 | tt | schematic | met |
+| function_tt | 17.41 dB | at least 12 | tt | schematic | met |
+| function | 15.75 dB | at least 12 | ss_hot | schematic | met |
+| quiet | 1.861e-05 mV | at most 1 | ss_hot | schematic | met |
 | model_nf | not measured |  |  |  | unmet |
-| cx_max | 0.2226 pF | at most 0.45 | ff_hot | schematic | met |
-| gx_min | 18.31 mS | at least 18 | ss_hot | schematic | met |
-| replica_m2 | 0.01316 V | at most 0.1 | tt | schematic | met |
-| replica_m1 | 0.02624 V | at most 0.1 | tt | schematic | met |
-| replica_m5 | 0.003152 V | at most 0.1 | tt | schematic | met |
+| cx_max | 0.1843 pF | at most 0.45 | ff_hot | schematic | met |
+| gx_min | 12.33 mS | at least 18 | ss_hot | schematic | unmet |
+| balance_hg | 0.2887 | at most 0.1 | ss_hot | schematic | unmet |
+| replica_m1 | 0.04737 V | at most 0.1 | ff_hot | schematic | met |
+| replica_m2 | 0.06079 V | at most 0.1 | ff_cold | schematic | met |
+| replica_m3b | 0.01291 V | at most 0.1 | ff_hot | schematic | met |
+| replica_m5 | 0.05001 V | at most 0.1 | ss_hot | schematic | met |
+| trim_ratio_hg | 1.589 | at least 1.5833, at most 1.75 | ff_hot | schematic | met |
+| trim_ratio_lp | 1.561 | at least 1.5833, at most 1.75 | ff_hot | schematic | unmet |
+| bias_margin | 0.05471 V | at least 0.05 | ff_hot | schematic | met |
 | code_pulls | 1.917 uA | at most 5 | ff_cold | schematic | met |
-| sum_margin | 0.08707 V | at least 0.15 | ss_cold | schematic | unmet |
-| trim_law | 0.1875 units | at most 1 | ss_cold | schematic | met |
+| sum_margin | 0.159 V | at least 0.15 | ss_cold | schematic | met |
+| trim_law | 0.1612 units | at most 1 | ff_hot | schematic | met |
 | trim_monotonic | 1 | at least 1 | tt | schematic | met |
 | pins_open_mode | 1 | at least 1 | tt | schematic | met |
 | pins_open_code | 4 | at least 4, at most 4 | tt | schematic | met |
-| iip3 (stretch) | -13.16 dBm | at least -8 | tt | schematic | unmet |
-| nf_4g (stretch) | 3.435 dB | at most 4 | tt | schematic | met |
+| iip3 (stretch) | -10.23 dBm | at least -8 | tt | schematic | unmet |
+| nf_4g (stretch) | 3.305 dB | at most 4 | tt | schematic | met |
 
 The noise figure is quoted after trim (at the picked code) and before it (code 4), worst over 2 to
-6 GHz, from the same run (benches hg and lp):
+6 GHz, from the same run (benches hg and lp). The pick takes the code whose |rho| at 4 GHz is nearest
+1, the balance gm2 RL2 = (1+A) gm1 RL1 in magnitude; rho's phase, which no code moves, is printed
+beside it.
 
 | corner | HG code | HG rho | HG NF after / before trim | LP code | LP rho | LP NF after / before trim |
 |---|---|---|---|---|---|---|
-| tt | 2 | 0.65 | 3.82 / 3.66 dB | 7 | 0.46 | 5.28 / 5.54 dB |
-| ss_hot | 7 | 0.56 | 4.31 / 4.46 dB | 7 | 0.39 | 6.41 / 6.70 dB |
-| ss_cold | 7 | 0.60 | 3.02 / 3.16 dB | 7 | 0.41 | 4.78 / 5.04 dB |
-| ff_cold | 0 | 0.74 | 3.41 / 3.09 dB | 2 | 0.51 | 4.77 / 4.58 dB |
-| ff_hot | 0 | 0.70 | 4.70 / 4.32 dB | 7 | 0.52 | 5.77 / 6.02 dB |
+| tt | 7 | 0.88 at -64 deg | 3.91 / 4.14 dB | 7 | 0.48 at -43 deg | 5.06 / 5.40 dB |
+| ss_hot | 7 | 0.71 at -60 deg | 4.61 / 4.80 dB | 7 | 0.44 at -42 deg | 6.00 / 6.38 dB |
+| ss_cold | 7 | 0.79 at -63 deg | 3.28 / 3.45 dB | 7 | 0.47 at -43 deg | 4.33 / 4.66 dB |
+| ff_cold | 4 | 1.01 at -67 deg | 3.59 / 3.59 dB | 7 | 0.54 at -44 deg | 4.30 / 4.60 dB |
+| ff_hot | 7 | 0.96 at -65 deg | 4.72 / 4.99 dB | 7 | 0.50 at -43 deg | 5.85 / 6.15 dB |
 
-The pick takes the code whose cancellation residue at 4 GHz is nearest zero. The residue is set
-mostly by the phase of rho, which the code does not move, so at the fast corners the pick lowers M2's
-current and the noise figure rises (doc/failures.md).
+In HG |rho| moves about 20% over the corners while the eight codes move it by -8% to +4%, so the slow
+corners pick code 7 and still miss the balance row. In LP the upper segment of RL1 is switched in for
+gain, rho falls to about 0.5, and the pick sits at code 7, where the noise figure is lowest.
 
 ![S21, S11 and noise figure at tt](doc/sparameters_tt.png)
 
 S21, S11 and noise figure at tt on the schematic, at the code picked in each mode, from the hg and lp
-benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make plots`
-(`python3 -m peaknull.plots build/signoff/peak_null/spec/hg/tt build/signoff/peak_null/spec/lp/tt`).
-The dotted lines are the limits.
+benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make plots`. The dotted lines
+are the limits.
+
+The crossings that the ranges allow (passives opposite to the MOS corner, hot and cold, and fast and
+hot at 1.08 V) are in `doc/crossings.md`, from `make crossings`. The gain and noise budget at tt is in
+`doc/budget.md`, from `make budget`.
+
+### Blanking after power-up and mode change
+
+MODE and CODE are static pins. The bias settles within 1.3 us after the supply and IREF reach their
+levels, and within 0.9 us after a change of MODE and CODE; the output is not valid in between. The
+tran bench measures 0.94 to 1.24 us after power-up and 0.60 to 0.86 us after the mode change (supply
+current within 1% of its settled value, RFOUT within 1% of its step), with a step of 13 to 32 mV on
+RFOUT, over the five corners of the same run.
+
+### What the logs show
+
+Every run keeps ngspice's log in its folder under `build/signoff/` (hg.log and lp.log for the command
+benches, run.log for the decks). Each operating point of the hg and lp benches starts with dynamic gmin
+stepping, which completes every time, at every corner and in every mismatch sample; the benches print
+the count of such lines as log_gmin_lines. At ff_cold, and in LP at ss_hot, the rppd models print
+OSDI debug warnings that a terminal-to-body voltage exceeds the model's vmax, at every analysis, on
+resistors whose body sits at VSS while the resistor sits near VDD (xbias.xrf1, xbias.xrf5, xbuf.xrg5,
+xcg.xrl1a and others); the benches print their count as log_warning_lines. They were not traced
+further; no run at tt prints them.
 
 ## Ports
 
@@ -99,12 +132,12 @@ The dotted lines are the limits.
 
 | path | contents |
 |---|---|
-| `cells/*.sch` | the six leaf cells as xschem schematics |
-| `top/peak_null.spice` | the top level, hand-written, with the lumped inductors |
-| `benches/` | ngspice decks (tran, iip3, trim, pins_open) and the block benches |
-| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches and the budget |
+| `cells/*.sch` | the six leaf cells as xschem schematics; lna_trim's regular array is typed out by `cells/gen_lna_trim.py` |
+| `top/peak_null.spice` | the top level, hand-written, with the lumped inductors (Q = 10 at 4 GHz) |
+| `benches/` | ngspice decks (tran, iip3, trim, pins_open, replicas), the block benches, the crossings configuration and the peaking script |
+| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches, the budget and the crossings table |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | budget, design review, design failures, the plot of the main curves |
+| `doc/` | budget, crossings, peaking inductors 10% off, design review, design failures, the plot of the main curves |
 
 ## Not built yet
 
@@ -113,11 +146,13 @@ These parts come later, and each stands in `signoff/pending` until it is built.
 - The core layout, `lna_core`. The input, cancelling and summing stages with Cb, Cd and the trim
   switches are drawn and wired as one layout, so that the wires for `x`, d1, d2 and itrim exist. DRC,
   LVS and extraction run on that layout whole, and hg, lp and the model simulate its extracted netlist.
+  The servo amplifier and the itrim diode sit in lna_bias, so itrim, d2r and vb2 cross from the core to
+  the bias block.
 - The model. It picks the trim code at each corner and mode from block simulations, and hg and lp
   (their mismatch samples too) are then judged at the model's code, with the transistor search's code
   printed beside it as a check. Until then hg and lp use the transistor search.
 - The trim fault (an MSB of 4 units) and the layout fault (the substrate tie beside M2 left out), our
-  own LU.b and wide-metal spacing script, the crossings run and the datasheet.
+  own LU.b and wide-metal spacing script, and the datasheet.
 
 ## Running
 
@@ -129,9 +164,12 @@ The tests, which `.ci/run` calls:
 
     make test
 
-`make signoff` runs the whole sign-off on every configuration in `signoff/`, `make corners` runs every
-bench (the block benches too) at each of the five corners without mismatch, and `make budget` types
-out `doc/budget.md`.
+Both build the Python environment first (`make venv`: numpy, scipy, scikit-rf, pytest and matplotlib in
+build/venv, which the bench commands also use). `make signoff` runs the whole sign-off on every
+configuration in `signoff/`, `make corners` runs every bench at each of the five corners without
+mismatch, `make crossings` runs the block benches and hg and lp at the crossings and types out
+`doc/crossings.md` (outside CI), `make peaking` runs hg and lp with each peaking inductor 10% off and
+types out `doc/peaking.md`, and `make budget` types out `doc/budget.md`.
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem and the
 IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
