@@ -21,8 +21,8 @@ the bench that the line names.
        HG, about 6 dB in LP.
      - Serious
      - Shunt peaking on RL2 (3 nH) and RL1 (2.5 nH), and a 4 nH choke on M5's drain, lumped at the top
-       level. Coupling caps sized from the measured dividers (0.94 to 0.97), A taken with ro2. HG S21 is
-       13.66 dB and LP S21 8.66 dB at ss_hot, their worst corners.
+       level. Coupling caps sized from the measured dividers (0.90 to 0.96, budget at tt), A taken
+       with ro2. HG S21 is 13.66 dB and LP S21 8.66 dB at ss_hot, their worst corners.
      - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
        (benches budget, budget_lp).
    * - R2
