@@ -38,11 +38,15 @@ signoff: venv netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tt: venv netlists
-	@for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; signoff sim signoff/peak_null.toml $$bench --corner tt || exit 1; done
+	@missed=""; for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; \
+		signoff sim signoff/peak_null.toml $$bench --corner tt || missed="$$missed $$bench"; done; \
+	if [ -n "$$missed" ]; then echo "make tt: a row missed or a run failed in:$$missed"; exit 1; fi
 
 corners: venv netlists
-	@for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
-		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+	@missed=""; for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
+		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || missed="$$missed $$bench@$$corner"; \
+		done; done; \
+	if [ -n "$$missed" ]; then echo "make corners: a row missed or a run failed in:$$missed"; exit 1; fi
 
 # Outside CI: every block bench and hg and lp once at each crossing, typed out as doc/crossings.md.
 crossings: venv netlists
