@@ -161,9 +161,9 @@ The main job runs every bench at tt on the schematic and prints its figures and 
     make tt
 
 It runs every bench even where one misses a row, and ends by naming the benches with a missed row or a
-failed run, and make then reports an error. At tt two listed rows miss today, balance_hg (bench hg) and gx_min
-(bench blk_cg), so it ends with "make tt: a row missed or a run failed in: hg blk_cg" until they are
-met. Each bench's run folder is under `build/signoff/`.
+failed run, and make then reports an error. At tt two listed rows miss today, balance_hg (bench hg) and
+gx_min (bench blk_cg), so it ends with "make tt: a row missed or a run failed in: hg blk_cg" until they
+are met. Each bench's run folder is under `build/signoff/`.
 
 The tests, which `.ci/run` calls:
 
