@@ -7,6 +7,7 @@ out=build/peaking
 rm -rf "$out"
 mkdir -p "$out"
 rows=()
+status=0
 for inductor in lpk1 lpk2 lpk5; do
     resistor=r${inductor#l}
     for factor in 0.9 1.0 1.1; do
@@ -29,6 +30,7 @@ for inductor in lpk1 lpk2 lpk5; do
                     rows+=("| $inductor | $factor | $bench | $corner | $(pick s21_min_db) | $(pick nf_max_db) | $(pick k_min) | $(pick delta_max) |")
                 else
                     rows+=("| $inductor | $factor | $bench | $corner | not run | | | |")
+                    status=1
                 fi
             done
         done
@@ -46,3 +48,4 @@ done
     echo "|---|---|---|---|---|---|---|---|"
     printf '%s\n' "${rows[@]}"
 } > doc/peaking.md
+exit $status

@@ -6,8 +6,8 @@ import math
 import tomllib
 from pathlib import Path
 
-CORNERS = ("ss_cold_rlow", "ss_hot_rlow", "ff_cold_rhigh", "ff_hot_rhigh", "ff_hot_lowv")
 CONFIGS = ("signoff/peak_null.limits.toml", "signoff/peak_null.toml")
+CROSSINGS = "benches/crossings/crossings.toml"
 
 HEAD = """# Crossings
 
@@ -19,11 +19,7 @@ on the schematic, without mismatch, from
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
-| ss_cold_rlow | ss | 1.08 V | -20 C | bcs |
-| ss_hot_rlow | ss | 1.08 V | 85 C | bcs |
-| ff_cold_rhigh | ff | 1.32 V | -20 C | wcs |
-| ff_hot_rhigh | ff | 1.32 V | 85 C | wcs |
-| ff_hot_lowv | ff | 1.08 V | 85 C | bcs |
+{corners}
 
 Each cell gives the row's figure; a figure that misses its limit is marked "missed". The hg and lp
 benches search all eight codes in the run, pick the code with |rho| nearest 1, and take k and delta
@@ -31,16 +27,26 @@ over every code; the block benches hold their rows at codes 0 and 7 in both mode
 """
 
 
+def _toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise ValueError(f"{path}: {problem}") from problem
+
+
+def corners(root):
+    """The crossing corners, in order, as dicts of the crossings configuration."""
+    found = _toml(Path(root) / CROSSINGS).get("corner", [])
+    if not found:
+        raise ValueError(f"{CROSSINGS}: no corners")
+    return found
+
+
 def limits(root):
     """{row: (min, max, unit, stretch)} from the limits file and the project's configuration."""
     found = {}
     for name in CONFIGS:
-        path = Path(root) / name
-        try:
-            table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as problem:
-            raise ValueError(f"{path}: {problem}") from problem
-        for spec in table.get("spec", []):
+        for spec in _toml(Path(root) / name).get("spec", []):
             found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""),
                                    bool(spec.get("stretch", False)))
     if not found:
@@ -73,20 +79,23 @@ def missed(value, bounds):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
-def document(found, bounds, command):
-    rows = sorted({row for row, _ in found}, key=lambda row: list(bounds).index(row)
-                  if row in bounds else len(bounds))
-    lines = [HEAD.format(command=command),
-             "| row | limit | " + " | ".join(CORNERS) + " |",
-             "|---|---|" + "---|" * len(CORNERS)]
+def document(found, bounds, crossings, command):
+    names = [corner["name"] for corner in crossings]
+    table = "\n".join(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | "
+                      f"{corner.get('res', 'typical')} |" for corner in crossings)
+    unknown = {row for row, _ in found} - set(bounds)
+    if unknown:
+        raise ValueError(f"rows without a limit in the configurations: {sorted(unknown)}")
+    rows = [row for row in bounds if any(key[0] == row for key in found)]
+    lines = [HEAD.format(command=command, corners=table),
+             "| row | limit | " + " | ".join(names) + " |",
+             "|---|---|" + "---|" * len(names)]
     for row in rows:
-        if row not in bounds:
-            raise ValueError(f"row {row} has no limit in the configurations")
         low, high, unit, stretch = bounds[row]
         limit = " and ".join(part for part in (f"at least {low}" if low is not None else "",
                                                f"at most {high}" if high is not None else "") if part)
         cells = []
-        for corner in CORNERS:
+        for corner in names:
             if (row, corner) not in found:
                 cells.append("not run")
                 continue
@@ -104,7 +113,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/crossings.md")
     arguments = parser.parse_args(argv)
     try:
-        text = document(values(arguments.values), limits("."), arguments.command)
+        text = document(values(arguments.values), limits("."), corners("."), arguments.command)
     except (ValueError, KeyError) as problem:
         raise SystemExit(f"crossings: {problem}")
     Path(arguments.out).write_text(text)

@@ -1,9 +1,14 @@
+from pathlib import Path
+
 import pytest
 
-from peaknull.crossings import document, missed, values
+from peaknull.crossings import corners, document, missed, values
 
 BOUNDS = {"gain": (12.0, None, "dB", False), "noise": (None, 5.0, "dB", False),
           "window": (4.0, 4.0, "", False)}
+CROSSINGS = [{"name": "ss_cold_rlow", "process": "ss", "vdd": 1.08, "temp": -20, "res": "bcs"},
+             {"name": "ff_hot_lowv", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs"},
+             {"name": "ff_cold_rhigh", "process": "ff", "vdd": 1.32, "temp": -20, "res": "wcs"}]
 
 
 def test_missed_on_each_side():
@@ -16,7 +21,7 @@ def test_missed_on_each_side():
 def test_document_marks_misses_and_absent_corners():
     found = {("gain", "ss_cold_rlow"): 11.5, ("gain", "ff_hot_lowv"): 13.0,
              ("noise", "ss_cold_rlow"): 4.2}
-    text = document(found, BOUNDS, "make crossings")
+    text = document(found, BOUNDS, CROSSINGS, "make crossings")
     gain = next(line for line in text.splitlines() if line.startswith("| gain "))
     noise = next(line for line in text.splitlines() if line.startswith("| noise "))
     assert "11.5 dB missed" in gain and "13 dB |" in gain and "not run" in gain
@@ -25,7 +30,7 @@ def test_document_marks_misses_and_absent_corners():
 
 def test_row_without_limit_fails():
     with pytest.raises(ValueError):
-        document({("unknown", "ss_cold_rlow"): 1.0}, BOUNDS, "make crossings")
+        document({("unknown", "ss_cold_rlow"): 1.0}, BOUNDS, CROSSINGS, "make crossings")
 
 
 def test_values_read_and_garbled(tmp_path):
@@ -42,3 +47,16 @@ def test_values_read_and_garbled(tmp_path):
     empty.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         values(empty)
+
+
+def test_corner_table_follows_the_configuration():
+    text = document({("gain", "ff_hot_lowv"): 12.5}, BOUNDS, CROSSINGS, "make crossings")
+    assert "| ff_hot_lowv | ff | 1.08 V | 85 C | bcs |" in text
+    assert "| row | limit | ss_cold_rlow | ff_hot_lowv | ff_cold_rhigh |" in text
+
+
+def test_project_crossings_read(tmp_path):
+    names = [corner["name"] for corner in corners(Path(__file__).resolve().parent.parent)]
+    assert names == ["ss_cold_rlow", "ss_hot_rlow", "ff_cold_rhigh", "ff_hot_rhigh", "ff_hot_lowv"]
+    with pytest.raises(ValueError):
+        corners(tmp_path)
