@@ -1,9 +1,11 @@
-CELLS := lna_cg lna_cs lna_sum lna_trim lna_buf lna_bias
+CELLS := lna_cg lna_cs lna_sum lna_trim lna_core lna_buf lna_bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/lna_core.spice
+CORE_PARTS := $(foreach cell,lna_cg lna_cs lna_sum lna_trim,cells/$(cell).sch cells/$(cell).sym)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := build/venv/bin/python
-PACKAGES := numpy scipy scikit-rf pytest matplotlib
+PACKAGES := numpy scipy scikit-rf pytest matplotlib klayout
 BENCHES := hg lp tran iip3 trim pins_open replicas budget budget_lp blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
@@ -27,9 +29,19 @@ netlists: $(NETLISTS)
 # that the decks and the top level can instantiate each cell.
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(@D) $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+build/netlist/lna_core.spice: $(CORE_PARTS)
+
+# The LVS netlist leaves out the estimated wire loads (lvs_ignore=open).
+build/netlist/lvs/lna_core.spice: cells/lna_core.sch $(CORE_PARTS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(@D) $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt lna_core' $@ || { echo "$@: no .subckt lna_core"; rm -f $@; exit 1; }
+	@! grep -q '^C' $@ || { echo "$@: wire loads left in the LVS netlist"; rm -f $@; exit 1; }
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests

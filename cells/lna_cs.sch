@@ -15,9 +15,10 @@ C {devices/iopin.sym} -420 -300 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -420 420 0 0 {name=p_vss lab=vss}
 C {devices/lab_pin.sym} -420 -260 0 1 {name=l1 sig_type=std_logic lab=modeb}
 C {devices/lab_pin.sym} -420 -300 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=Cd model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=Cd[3:0] model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 N -420 130 -200 130 {lab=x}
-T {Cd: 4.7 pF decoupling, the divider onto M2 passes 0.9.} -400 160 0 0 0.18 0.18 {}
+T {Cd: four 28 um MIMs (30 um is the largest drawn), 4.8 pF;
+the divider onto M2 passes 0.9} -400 160 0 0 0.18 0.18 {}
 T {Bottom plate on x, its 31 fF is in Cwx.} -400 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2[19:0] l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 70 -100 70 {lab=g2}

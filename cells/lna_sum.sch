@@ -36,8 +36,8 @@ N 20 -80 120 -80 {lab=sum}
 N 120 -80 220 -80 {lab=sum}
 N -420 60 -330 60 {lab=d2}
 N -330 60 -250 60 {lab=d2}
-C {sg13g2_pr/cap_cmim.sym} -250 30 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {C3 2.4 pF, bottom plate on d2} -420 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -250 30 0 0 {name=C3[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {C3 four 20 um MIMs, 2.5 pF, bottom plate on d2} -420 0 0 0 0.2 0.2 {}
 N -250 0 -150 0 {lab=g3}
 N -150 0 -50 0 {lab=g3}
 C {devices/lab_wire.sym} -100 0 0 0 {name=l10 lab=g3}
