@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 
-.PHONY: all venv netlists test signoff tt corners crossings peaking budget plots clean
+.PHONY: all venv netlists layout rules test signoff tt corners crossings peaking budget plots clean
 
 all: venv netlists
 
@@ -42,6 +42,13 @@ build/netlist/lvs/lna_core.spice: cells/lna_core.sch $(CORE_PARTS)
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt lna_core' $@ || { echo "$@: no .subckt lna_core"; rm -f $@; exit 1; }
 	@! grep -q '^C' $@ || { echo "$@: wire loads left in the LVS netlist"; rm -f $@; exit 1; }
+
+# The core's layout is drawn by its Magic script; nothing of it is committed.
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
