@@ -56,23 +56,22 @@ foreach state 1 2 3 4
   op
 
   * CURRENTS
-  * M2 is the only load of the ld2 inductor, and M3a carries M3b's current.
-  let i1 = @n.xdut.xcg.xm1.nsg13_lv_nmos[ids]
+  * M1 and M2 are the only loads of the ld1 and ld2 inductors. The extracted core renumbers its
+  * devices, so the summing stack's current is given together with the bias block's.
+  let i1 = i(l.xdut.lpk1)
   let i2 = i(l.xdut.lpk2)
-  let i3 = @n.xdut.xsum.xm3b.nsg13_lv_nmos[ids]
   let i5 = @n.xdut.xbuf.xm5.nsg13_lv_nmos[ids]
-  let ibias = -i(vdd) - i1 - i2 - i3 - i5
+  let irest = -i(vdd) - i1 - i2 - i5
   let i_m1_ma_{$tag} = i1*1e3
   let i_m2_ma_{$tag} = i2*1e3
-  let i_m3_ma_{$tag} = i3*1e3
   let i_m5_ma_{$tag} = i5*1e3
-  let i_bias_ma_{$tag} = ibias*1e3
-  print i_m1_ma_{$tag} i_m2_ma_{$tag} i_m3_ma_{$tag} i_m5_ma_{$tag} i_bias_ma_{$tag}
+  let i_sum_bias_ma_{$tag} = irest*1e3
+  print i_m1_ma_{$tag} i_m2_ma_{$tag} i_m5_ma_{$tag} i_sum_bias_ma_{$tag}
 
   * REPLICA ERRORS
-  let m1_d = abs(v(xdut.xbias.d1r) - v(xdut.d1))
+  let m1_d = abs(v(xdut.xbias.d1r) - v(xdut.xcore.d1))
   let m1_s = abs(v(xdut.xbias.s1r) - v(rfin))
-  let m2_d = abs(v(xdut.d2r) - v(xdut.d2))
+  let m2_d = abs(v(xdut.d2r) - v(xdut.xcore.d2))
   let m3_d = abs(v(xdut.xbias.s3r) - v(xdut.sum))
   let m5_d = abs(v(xdut.xbias.d5r) - v(xdut.ld5))
   print m1_d m1_s m2_d m3_d m5_d

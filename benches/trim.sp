@@ -6,11 +6,16 @@ Iref vdd iref 50u
 Vmode mode_drive 0 {vdd}
 Rmode mode_drive mode 1k
 
-* The trim row feeds the M2 servo's itrim diode in lna_bias; d2r is left on
-* the bias block's own divider, as the law does not depend on it.
+* The trim row, drawn in the core, feeds the M2 servo's itrim diode in lna_bias. The RF stages
+* are biased by lna_bias as in the amplifier, with M1's source on the resistance of Ls, the loads
+* on VDD and the summing node on a high resistance.
 xbias iref mode itrim_bias d2r modeb vbpt vb2 vb1 vb3 vb5 vdd 0 lna_bias
-xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
+xcore x ld1 ld2 vb1 vb2 d2r modeb sum vb3 vbpt code0 code1 code2 itrim vdd 0 lna_core
 Vtrim itrim itrim_bias 0
+rx x 0 21.1
+vld1 ld1 0 {vdd}
+vld2 ld2 0 {vdd}
+rsum sum 0 1meg
 
 * CODE DRIVERS
 Vcode0 code0_drive 0 {code0*vdd}
@@ -40,8 +45,8 @@ while code < 8
 end
 
 * The last pass is code 7, the least headroom for the centre unit.
-let unit_vds_code7 = v(vdd) - v(xtrim.drain18)
-let switch_vds_code7 = v(xtrim.drain18) - v(itrim)
+let unit_vds_code7 = v(vdd) - v(xcore.xtrim_drain18)
+let switch_vds_code7 = v(xcore.xtrim_drain18) - v(itrim)
 
 * LAW
 let unit = current[0]/21

@@ -65,3 +65,6 @@ C {devices/lab_pin.sym} -50 60 0 0 {name=l5 lab=vss}
 C {devices/capa.sym} -300 90 0 0 {name=Cwd2 value=4f m=1 lvs_ignore=open}
 T {Cb bottom plate} -380 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 120 0 0 {name=l6 lab=vss}
+N -100 0 -100 -40 {lab=g1}
+C {devices/iopin.sym} -100 -40 3 0 {name=pg1 lab=g1}
+T {g1 is a port so that benches probe it by one name, drawn or extracted} -90 -80 0 0 0.18 0.18 {}

@@ -67,3 +67,12 @@ N 350 350 300 350 {lab=vdd}
 C {devices/lab_pin.sym} 300 350 0 0 {name=l8 lab=vdd}
 N 350 370 300 370 {lab=vss}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l9 lab=vss}
+T {gate nets named at this level for the benches' probes} 160 90 0 0 0.2 0.2 {}
+N 150 70 200 70 {lab=g1}
+C {devices/lab_pin.sym} 200 70 0 1 {name=l10 lab=g1}
+N 150 370 200 370 {lab=g2}
+C {devices/lab_pin.sym} 200 370 0 1 {name=l11 lab=g2}
+N 650 30 700 30 {lab=g3a}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l12 lab=g3a}
+N 650 50 700 50 {lab=g3}
+C {devices/lab_pin.sym} 700 50 0 1 {name=l13 lab=g3}

@@ -92,3 +92,5 @@ C {devices/capa.sym} 1020 60 0 0 {name=Cwd2r m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l19 sig_type=std_logic lab=d2r}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {Cwx carries 10 fF of route and 31 fF of the Cd bottom plate} 700 120 0 0 0.18 0.18 {}
+N -100 70 -100 40 {lab=g2}
+C {devices/iopin.sym} -100 40 3 0 {name=pg2 lab=g2}

@@ -33,3 +33,6 @@ T {vdd} -125 46 0 0 0.2 0.2 {}
 B 5 -152.5 67.5 -147.5 72.5 {name=vss dir=inout}
 L 4 -150 70 -130 70 {}
 T {vss} -125 66 0 0 0.2 0.2 {}
+B 5 147.5 67.5 152.5 72.5 {name=g2 dir=inout}
+L 4 130 70 150 70 {}
+T {g2} 125 66 0 1 0.2 0.2 {}

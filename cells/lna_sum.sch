@@ -65,3 +65,7 @@ C {devices/lab_pin.sym} -330 -40 0 0 {name=l7 lab=vss}
 C {devices/capa.sym} -330 90 0 0 {name=Cwd2 value=16f m=1 lvs_ignore=open}
 T {C3 plate} -410 120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -330 120 0 0 {name=l8 lab=vss}
+N -250 -160 -250 -220 {lab=g3a}
+C {devices/iopin.sym} -250 -220 3 0 {name=pg3a lab=g3a}
+N -150 0 -150 -40 {lab=g3}
+C {devices/iopin.sym} -150 -40 3 0 {name=pg3 lab=g3}

@@ -27,3 +27,9 @@ T {vdd} -125 46 0 0 0.2 0.2 {}
 B 5 -152.5 67.5 -147.5 72.5 {name=vss dir=inout}
 L 4 -150 70 -130 70 {}
 T {vss} -125 66 0 0 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=g3a dir=inout}
+L 4 130 30 150 30 {}
+T {g3a} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=g3 dir=inout}
+L 4 130 50 150 50 {}
+T {g3} 125 46 0 1 0.2 0.2 {}

@@ -15,10 +15,10 @@ FREQUENCIES = (2e9, 4e9, 6e9)
 # Each gain step is the ratio of two nodes at the same frequency. The source is 1 V open-circuit,
 # so the input step is 2 v(rfin) and S21 is 2 v(rfout).
 STAGES = (
-    ("cg", "v(rfin)", "v(xdut.d1)"),
-    ("cs_divider", "v(rfin)", "v(xdut.xcs.g2)"),
-    ("cs", "v(xdut.xcs.g2)", "v(xdut.d2)"),
-    ("sum_divider", "v(xdut.d2)", "v(xdut.xsum.g3)"),
+    ("cg", "v(rfin)", "v(xdut.xcore.d1)"),
+    ("cs_divider", "v(rfin)", "v(xdut.xcore.g2)"),
+    ("cs", "v(xdut.xcore.g2)", "v(xdut.xcore.d2)"),
+    ("sum_divider", "v(xdut.xcore.d2)", "v(xdut.xcore.g3)"),
     ("sum", "v(rfin)", "v(xdut.sum)"),
     ("buf_divider", "v(xdut.sum)", "v(xdut.xbuf.g5)"),
     ("buf", "v(xdut.xbuf.g5)", "v(rfout)"),

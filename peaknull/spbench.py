@@ -15,7 +15,7 @@ BAND = (2e9, 6e9)
 STABILITY = (0.1e9, 20e9)
 STABILITY_STOP = 2.12e10  # the 40-a-decade grid from 0.1 GHz steps over 20 GHz to 21.1 GHz
 TEST_FREQUENCY = 4e9
-NODES = ("v(xdut.d1)", "v(xdut.d2)", "v(xdut.sum)")
+NODES = ("v(xdut.xcore.d1)", "v(xdut.xcore.d2)", "v(xdut.sum)")
 SPARAMS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 CODES = range(8)
 END_CODES = (0, 7)
@@ -56,7 +56,7 @@ def deck(mode, header, netlist, temp):
         *ports(temp),
         "",
         "* TEST CURRENT ACROSS M1",
-        "itest xdut.d1 rfin dc 0 ac {atest}",
+        "itest xdut.xcore.d1 rfin dc 0 ac {atest}",
         "",
         ".control",
         "set wr_singlescale",

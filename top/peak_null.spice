@@ -3,10 +3,8 @@
 .subckt peak_null rfin rfout vdd vss iref mode code0 code1 code2
 
 * CORE
-xcg rfin d1 d2 ld1 vb1 modeb vdd vss lna_cg
-xcs rfin d2 ld2 vb2 d2r modeb vdd vss lna_cs
-xsum d1 d2 sum vb3 vdd vss lna_sum
-xtrim vbpt code0 code1 code2 itrim vdd vss lna_trim
+* The drawn leaf: input, cancelling and summing stages with the trim DAC.
+xcore rfin ld1 ld2 vb1 vb2 d2r modeb sum vb3 vbpt code0 code1 code2 itrim vdd vss lna_core
 
 * BUFFER AND BIAS
 xbuf sum rfout ld5 vb5 vdd vss lna_buf

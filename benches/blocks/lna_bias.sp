@@ -22,6 +22,13 @@ cpadin rfin 0 100f
 cpadout rfout 0 100f
 rload rfout 0 50
 
+* M2R COPY
+* M2r sits in the drawn core, whose extraction renumbers its devices, so its margin is read on a
+* copy held at M2r's own gate and drain voltages.
+egate gate_copy 0 xdut.vb2 0 1
+edrain drain_copy 0 xdut.d2r 0 1
+xm2rcopy drain_copy gate_copy 0 0 sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
+
 .control
 set num_threads=1
 
@@ -90,14 +97,14 @@ foreach state 1 2 3 4
   let margins[33] = abs(@n.xdut.xbias.xm5r.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm5r.nsg13_lv_nmos[vdss])
   let margins[34] = abs(@n.xdut.xbias.xmshift5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmshift5.nsg13_lv_pmos[vdss])
   let margins[35] = abs(@n.xdut.xbias.xmpull5.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmpull5.nsg13_lv_nmos[vdss])
-  let margins[36] = abs(@n.xdut.xcs.xm2r.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcs.xm2r.nsg13_lv_nmos[vdss])
+  let margins[36] = abs(@n.xm2rcopy.nsg13_lv_nmos[vds]) - abs(@n.xm2rcopy.nsg13_lv_nmos[vdss])
   if $state = 1
     let margins[3] = 10
   end
   if $state = 2
     let margins[3] = 10
   end
-  let replica = max(abs(v(xdut.xbias.d1r) - v(xdut.d1)), abs(v(xdut.xbias.s1r) - v(rfin)))
+  let replica = max(abs(v(xdut.xbias.d1r) - v(xdut.xcore.d1)), abs(v(xdut.xbias.s1r) - v(rfin)))
   let worst = max($worst_m1, replica)
   set worst_m1 = "$&worst"
   let worst = max($worst_m5, abs(v(xdut.xbias.d5r) - v(xdut.ld5)))

@@ -37,7 +37,8 @@ foreach mode 1 0
     end
     reset
     op
-    let i_m1 = @n.xdut.xcg.xm1.nsg13_lv_nmos[ids]*1e3
+    * M1 is the only DC load of the ld1 inductor.
+    let i_m1 = i(l.xdut.lpk1)*1e3
     echo mode $mode code $code M1 at $&i_m1 mA
     ac lin 3 2G 6G
     let gx = real((1 - i(l.xdut.ls))/v(rfin))

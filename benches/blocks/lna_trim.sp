@@ -1,4 +1,4 @@
-* lna_trim block testbench
+* lna_trim code pulls and open pins, in the drawn core
 .param rdrive=1e12
 
 Vsup vdd 0 {vdd}
@@ -8,7 +8,15 @@ Vsup vdd 0 {vdd}
 Ibias vbpt 0 10.7u
 XMVBPT vbpt vbpt vdd vdd sg13_lv_pmos w=24u l=1u ng=6 m=1
 
-xtrim vbpt code0 code1 code2 itrim vdd 0 lna_trim
+* CORE
+* The trim row is drawn inside the core. Its RF stages sit unbiased here, M1's source on the
+* resistance of Ls and the summing node on a high resistance.
+xcore x ld1 ld2 0 0 d2r modeb sum 0 vbpt code0 code1 code2 itrim vdd 0 lna_core
+rx x 0 21.1
+vld1 ld1 0 {vdd}
+vld2 ld2 0 {vdd}
+vmodeb modeb 0 {vdd}
+rsum sum 0 1meg
 
 * CODE DRIVERS
 * At rdrive=1e12 the pins are open and the pulls set code 4. At 1 kohm every
@@ -36,7 +44,7 @@ let code1_open_v = v(code1)
 let code2_open_v = v(code2)
 let itrim_open[0] = i(Vtrim)
 let itrim_open_ua = itrim_open*1e6
-let unit_vds_open = v(vdd) - v(xtrim.drain18)
+let unit_vds_open = v(vdd) - v(xcore.xtrim_drain18)
 print code0_open_v code1_open_v code2_open_v itrim_open_ua unit_vds_open
 
 * PINS DRIVEN AGAINST THEIR PULLS
