@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 
-.PHONY: all venv netlists layout rules test signoff tt corners crossings peaking budget plots clean
+.PHONY: all venv netlists layout picture rules test signoff tt corners crossings peaking budget plots clean
 
 all: venv netlists
 
@@ -50,37 +50,42 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null
 
+# The layout's picture in doc/, drawn from the built layout.
+picture: layout
+	klayout -zz -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core.png \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
+
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists
+signoff: venv netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-tt: venv netlists
+tt: venv netlists layout
 	@missed=""; for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; \
 		signoff sim signoff/peak_null.toml $$bench --corner tt || missed="$$missed $$bench"; done; \
 	if [ -n "$$missed" ]; then echo "make tt: a row missed or a run failed in:$$missed"; exit 1; fi
 
-corners: venv netlists
+corners: venv netlists layout
 	@missed=""; for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
 		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || missed="$$missed $$bench@$$corner"; \
 		done; done; \
 	if [ -n "$$missed" ]; then echo "make corners: a row missed or a run failed in:$$missed"; exit 1; fi
 
 # Outside CI: every block bench and hg and lp once at each crossing, typed out as doc/crossings.md.
-crossings: venv netlists
+crossings: venv netlists layout
 	rm -rf build/crossings
 	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 \
 		--out build/crossings; status=$$?; \
 	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings" && exit $$status
 
 # Outside CI: hg and lp at ss_hot and ff_cold with each peaking inductor 10% low and high.
-peaking: venv netlists
+peaking: venv netlists layout
 	bash benches/peaking.sh
 
 budget: venv netlists
-	signoff sim signoff/peak_null.toml budget --corner tt
-	signoff sim signoff/peak_null.toml budget_lp --corner tt
+	signoff sim signoff/peak_null.toml budget --corner tt --schematic
+	signoff sim signoff/peak_null.toml budget_lp --corner tt --schematic
 	$(PYTHON) -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 

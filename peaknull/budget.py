@@ -26,6 +26,8 @@ STAGES = (
 NODES = tuple(dict.fromkeys(node for _, low, high in STAGES for node in (low, high)))
 
 # Noise sources, grouped by the block and role that they belong to. The first match wins.
+# The groups need device names, so the budget runs on the schematic (--schematic): the
+# extracted core renumbers its devices.
 GROUPS = (
     ("source", r"^rsource"),
     ("m1", r"xcg\.xm1\."),
