@@ -46,9 +46,16 @@ build/netlist/lvs/lna_core.spice: cells/lna_core.sch $(CORE_PARTS)
 # The core's layout is drawn by its Magic script; nothing of it is committed.
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/lna_core.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	@mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null
+	@test -s $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+# Our own measure of LU.b and the wide-metal spacing rules, beside the kit's deck.
+rules: venv layout
+	$(PYTHON) -m peaknull.rules build/layout/lna_core.gds
 
 # The layout's picture in doc/, drawn from the built layout.
 picture: layout
