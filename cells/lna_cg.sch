@@ -15,7 +15,6 @@ C {devices/iopin.sym} -420 -300 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} -420 300 0 1 {name=p7 lab=vss}
 N -420 220 20 220 {lab=x}
 N 20 220 20 30 {lab=x}
-N 20 220 120 220 {lab=x}
 N -420 60 -300 60 {lab=d2}
 N -300 60 -200 60 {lab=d2}
 C {sg13g2_pr/cap_cmim.sym} -200 30 0 0 {name=Cb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -55,16 +54,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 120 -250 0 0 {name=Msw1 l=0.13u w=80u ng=16 m=1 m
 C {devices/lab_pin.sym} 140 -250 0 1 {name=l8 lab=vdd}
 N -100 -250 100 -250 {lab=modeb}
 T {mode switch, on in HG, 25 ohm at tt} 160 -260 0 0 0.2 0.2 {}
-T {WIRE LOAD ESTIMATES} 300 -380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 120 250 0 0 {name=Cwx value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 120 280 0 0 {name=l3 lab=vss}
-C {devices/capa.sym} 120 -50 0 0 {name=Cwd1 value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 120 -20 0 0 {name=l4 lab=vss}
-C {devices/capa.sym} -50 30 0 0 {name=Cwg1 value=3f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} -50 60 0 0 {name=l5 lab=vss}
-C {devices/capa.sym} -300 90 0 0 {name=Cwd2 value=4f m=1 lvs_ignore=open}
-T {Cb bottom plate} -380 130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -300 120 0 0 {name=l6 lab=vss}
 N -100 0 -100 -40 {lab=g1}
 C {devices/iopin.sym} -100 -40 3 0 {name=pg1 lab=g1}
 T {g1 is a port so that benches probe it by one name, drawn or extracted} -90 -80 0 0 0.18 0.18 {}

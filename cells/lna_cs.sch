@@ -78,19 +78,5 @@ C {devices/lab_pin.sym} 500 110 0 0 {name=l11 sig_type=std_logic lab=modeb}
 C {devices/lab_pin.sym} 540 110 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {RCB: 40 times RL2b, 2.2 kohm} 240 100 0 0 0.18 0.18 {}
 T {MSWR: Msw / 40, on in HG like Msw} 580 100 0 0 0.18 0.18 {}
-T {WIRE LOAD ESTIMATES} 700 -60 0 0 0.35 0.35 {}
-C {devices/capa.sym} 720 60 0 0 {name=Cwx m=1 value=41f lvs_ignore=open}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l13 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 720 90 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 820 60 0 0 {name=Cwd2 m=1 value=12f lvs_ignore=open}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l15 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 820 90 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 920 60 0 0 {name=Cwg2 m=1 value=6f lvs_ignore=open}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l17 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 920 90 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1020 60 0 0 {name=Cwd2r m=1 value=5f lvs_ignore=open}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l19 sig_type=std_logic lab=d2r}
-C {devices/lab_pin.sym} 1020 90 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {Cwx carries 10 fF of route and 31 fF of the Cd bottom plate} 700 120 0 0 0.18 0.18 {}
 N -100 70 -100 40 {lab=g2}
 C {devices/iopin.sym} -100 40 3 0 {name=pg2 lab=g2}

@@ -52,19 +52,6 @@ keeps 0.16 V above VDSAT at ss_cold under a -30 dBm tone (HG, code 7)} 40 20 0 0
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 N 20 30 20 220 {lab=vss}
 N -420 220 20 220 {lab=vss}
-T {WIRE LOAD ESTIMATES} 300 -380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 120 -50 0 0 {name=Cwsum value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 120 -20 0 0 {name=l4 lab=vss}
-C {devices/capa.sym} -50 -130 0 0 {name=Cwg3a value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} -50 -100 0 0 {name=l5 lab=vss}
-C {devices/capa.sym} -50 30 0 0 {name=Cwg3 value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} -50 60 0 0 {name=l6 lab=vss}
-C {devices/capa.sym} -330 -70 0 0 {name=Cwd1 value=8f m=1 lvs_ignore=open}
-T {C3a plate} -410 -40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -330 -40 0 0 {name=l7 lab=vss}
-C {devices/capa.sym} -330 90 0 0 {name=Cwd2 value=16f m=1 lvs_ignore=open}
-T {C3 plate} -410 120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -330 120 0 0 {name=l8 lab=vss}
 N -250 -160 -250 -220 {lab=g3a}
 C {devices/iopin.sym} -250 -220 3 0 {name=pg3a lab=g3a}
 N -150 0 -150 -40 {lab=g3}

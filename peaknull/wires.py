@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 NETS = ("x", "d1", "d2", "sum")
+
+# The wire loads that the leaf schematics carried until the core was drawn, in fF
+ESTIMATES = {"x": 51.0, "d1": 14.0, "d2": 32.0, "sum": 10.0}
 SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)f?$", re.I)
 
@@ -114,21 +117,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--schematic", default="build/netlist/lna_core.spice",
-                        help="schematic netlist with its estimated wire loads")
     parser.add_argument("--cell", default="lna_core")
     args = parser.parse_args(argv)
     if not args.extracted:
         parser.error("no extracted netlist: give --extracted or set SIGNOFF_NETLIST")
     try:
         wired = totals(args.extracted, args.cell)
-        estimate = totals(args.schematic, args.cell)
     except ValueError as problem:
         print(f"wires: {problem}", file=sys.stderr)
         return 1
     for net in NETS:
         print(f"wire_{net}_ff = {wired[net]:.2f}")
-        print(f"estimate_{net}_ff = {estimate[net]:.2f}")
+        print(f"estimate_{net}_ff = {ESTIMATES[net]:.2f}")
     return 0
 
 

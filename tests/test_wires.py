@@ -53,10 +53,10 @@ def test_unclosed_subcircuit_fails(tmp_path):
 
 
 def test_main_prints_both_figures(capsys):
-    status = wires.main(["--extracted", str(CASES / "wires_flat.sp"), "--schematic", str(CASES / "wires_flat.sp")])
+    status = wires.main(["--extracted", str(CASES / "wires_flat.sp")])
     assert status == 0
     out = capsys.readouterr().out
-    assert "wire_d2_ff = 21.50" in out and "estimate_x_ff = 12.50" in out
+    assert "wire_d2_ff = 21.50" in out and "estimate_x_ff = 51.00" in out and "estimate_d1_ff = 14.00" in out
 
 
 def test_main_fails_without_netlist(monkeypatch):
