@@ -24,6 +24,17 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2[19:0] l=0.13u w=7.2u ng=2 m=1 
 N -200 70 -100 70 {lab=g2}
 N -100 70 -100 100 {lab=g2}
 N -100 100 -20 100 {lab=g2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 190 0 0 {name=M2D0 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 160 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 220 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 190 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 190 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 190 0 0 {name=M2D1 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 160 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 220 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 190 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 190 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {M2D0, M2D1: row-end dummies, all on vss} 160 232 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rg2 w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N -100 100 -100 170 {lab=g2}
 C {devices/lab_pin.sym} -100 70 0 1 {name=l3 sig_type=std_logic lab=g2}
