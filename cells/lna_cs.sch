@@ -19,7 +19,6 @@ C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=Cd[3:0] model=cap_cmim w=28e-6 l=2
 N -420 130 -200 130 {lab=x}
 T {Cd: four 28 um MIMs (30 um is the largest drawn), 4.8 pF;
 the divider onto M2 passes 0.9} -400 160 0 0 0.18 0.18 {}
-T {Bottom plate on x, its 31 fF is in Cwx.} -400 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2[19:0] l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 70 -100 70 {lab=g2}
 N -100 70 -100 100 {lab=g2}
