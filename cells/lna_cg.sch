@@ -17,8 +17,8 @@ N -420 220 20 220 {lab=x}
 N 20 220 20 30 {lab=x}
 N -420 60 -300 60 {lab=d2}
 N -300 60 -200 60 {lab=d2}
-C {sg13g2_pr/cap_cmim.sym} -200 30 0 0 {name=Cb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {Cb 0.6 pF boost, bottom plate on d2;
+C {sg13g2_pr/cap_cmim.sym} -200 30 2 1 {name=Cb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {Cb 0.6 pF boost, bottom plate on g1, off the d2 pole;
 raised from 0.26 pF for 0.5 mS more
 input conductance in LP} -400 -60 0 0 0.2 0.2 {}
 N -200 0 -100 0 {lab=g1}

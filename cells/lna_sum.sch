@@ -13,8 +13,8 @@ C {devices/iopin.sym} -150 -320 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -420 220 0 1 {name=p6 lab=vss}
 N -420 -100 -330 -100 {lab=d1}
 N -330 -100 -250 -100 {lab=d1}
-C {sg13g2_pr/cap_cmim.sym} -250 -130 0 0 {name=C3a model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
-T {C3a 1.2 pF, bottom plate on d1;
+C {sg13g2_pr/cap_cmim.sym} -250 -130 2 1 {name=C3a model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+T {C3a 1.2 pF, bottom plate on g3a, off the d1 pole;
 passes 0.97 onto M3a at 4 GHz} -420 -200 0 0 0.2 0.2 {}
 N -250 -160 -150 -160 {lab=g3a}
 N -150 -160 -50 -160 {lab=g3a}
@@ -36,8 +36,8 @@ N 20 -80 120 -80 {lab=sum}
 N 120 -80 220 -80 {lab=sum}
 N -420 60 -330 60 {lab=d2}
 N -330 60 -250 60 {lab=d2}
-C {sg13g2_pr/cap_cmim.sym} -250 30 0 0 {name=C3[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {C3 four 20 um MIMs, 2.5 pF, bottom plate on d2} -420 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -250 30 2 1 {name=C3[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {C3 four 20 um MIMs, 2.5 pF, bottom plate on g3, off the d2 pole} -420 0 0 0 0.2 0.2 {}
 N -250 0 -150 0 {lab=g3}
 N -150 0 -50 0 {lab=g3}
 C {devices/lab_wire.sym} -100 0 0 0 {name=l10 lab=g3}

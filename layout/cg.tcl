@@ -67,13 +67,12 @@ proc draw_cg {} {
     set right 31.5
     set top 82.0
     set rail 2.4
-    set d2band {11.6 13.6}       ;# d2 strap, shared with lna_sum
-    set d1band {48.4 50.4}       ;# d1 strap, shared with lna_sum
+    set d2left {22.4 24.4}       ;# d2 from the gap after lna_cs, on TopMetal1
+    set d2right {26.0 28.0}      ;# d2 to the C3 block in lna_sum, on TopMetal1
+    set d1band {49.2 51.2}       ;# d1 to C3a in lna_sum, on TopMetal1
     set xband {44.8 47.8}        ;# x strap to the left edge
-    set xcb 0.5
-    set ycb 3.0
-    set xpad 22.3                ;# g1 pad
-    set ypad 20.2
+    set xcb 5.5
+    set ycb 21.6
     set xm1 26.5
     set ym1 45.0
     set xrl 26.7
@@ -81,8 +80,9 @@ proc draw_cg {} {
     set yrlb 55.2
     set xsw 15.5
     set ysw 52.5
-    set xrg 10.0
+    set xrg 2.0
     set yrg 26.0
+    set xvb1 10.4                ;# vb1 riser to the top edge
 
     # DEVICES
     set cap [apply $device cap_cmim w 20 l 20]
@@ -112,28 +112,38 @@ proc draw_cg {} {
     }
 
     # BOOST CAPACITOR
-    # Cb sits at the bottom left, so that its Metal5 plate (d2) reaches both
-    # edges on one strap, toward lna_cs on the left and C3 on the right.
+    # Cb is turned over: its top plate takes d2 and its Metal5 plate g1, so
+    # that the bottom plate loads the gate and not the d2 pole. Its upper right
+    # corner lies under M1's gate, 2 um below the x strap, because at 0.6 um
+    # the plate added 2 fF to x.
     apply $place $cap Cb $xcb $ycb
-    lassign $d2band y0 y1
-    apply $rect m5 0 $y0 $xcb $y1
-    apply $rect m5 [expr {$xcb + 21.2}] $y0 $right $y1
+    set xplate [expr {$xcb + 21.2}]
+    set yplate [expr {$ycb + 21.2}]
 
-    # top plate (g1) to its own pad
-    apply $rect m6 [expr {$xcb + 19.4}] [expr {$ypad - 0.2}] [expr {$xpad + 3.3}] [expr {$ypad + 3.2}]
-    apply $stack m2 m5 $xpad $ypad [expr {$xpad + 2.9}] [expr {$ypad + 3.0}]
-    apply $rect via5 [expr {$xpad + 0.1}] [expr {$ypad + 0.2}] [expr {$xpad + 2.7}] [expr {$ypad + 2.8}]
-    set xriser [expr {$xpad + 2.4}]
+    # d2 across the top plate on TopMetal1
+    lassign $d2left y0 y1
+    apply $rect m6 0 $y0 [expr {$xcb + 1.3}] $y1
+    lassign $d2right y0 y1
+    apply $rect m6 [expr {$xcb + 20.0}] $y0 $right $y1
+
+    # g1 from the plate corner straight up to M1's lower gate bar
+    set xgate [expr {$xm1 + 0.66}]
+    apply $cut via1 $xgate [expr {$yplate - 0.45}]
+    apply $stack m2 m5 $xplate [expr {$yplate - 0.9}] [expr {$xplate + 0.9}] $yplate
+    apply $rect m1 [expr {$xgate - 0.15}] [expr {$yplate - 0.75}] [expr {$xgate + 0.15}] [expr {$ym1 + 0.45}]
 
     # GATE RESISTOR
-    # Rg1 stands above Cb, g1 at its lower head and vb1 at its upper one.
+    # Rg1 stands left of Cb, g1 at its lower head and vb1 at its upper one.
     apply $place $gate_bias Rg1 $xrg $yrg
-    apply $rect m2 [expr {$xrg + 0.5}] [expr {$yrg + 0.45}] [expr {$xriser + 0.5}] [expr {$yrg + 1.05}]
-    apply $rect m2 $xriser $ypad [expr {$xriser + 0.5}] [expr {$yrg + 1.05}]
+    apply $stack m2 m5 [expr {$xcb - 0.9}] [expr {$yrg + 0.35}] [expr {$xcb + 0.1}] [expr {$yrg + 1.15}]
+    apply $rect m2 [expr {$xrg + 0.5}] [expr {$yrg + 0.45}] $xcb [expr {$yrg + 1.05}]
 
-    # vb1 up to the top edge
+    # vb1 on Metal4 past the x strap, across to its riser and up to the top edge
+    set yjog [expr {$yrg + 22.2}]
     apply $stack m2 m4 [expr {$xrg + 0.45}] [expr {$yrg + 20.1}] [expr {$xrg + 1.15}] [expr {$yrg + 21.0}]
-    apply $rect m4 [expr {$xrg + 0.4}] [expr {$yrg + 20.1}] [expr {$xrg + 1.2}] $top
+    apply $rect m4 [expr {$xrg + 0.4}] [expr {$yrg + 20.1}] [expr {$xrg + 1.2}] [expr {$yjog + 0.8}]
+    apply $rect m4 [expr {$xrg + 0.4}] $yjog [expr {$xvb1 + 0.8}] [expr {$yjog + 0.8}]
+    apply $rect m4 $xvb1 $yjog [expr {$xvb1 + 0.8}] $top
 
     # INPUT TRANSISTOR
     # M1 at the right edge under RL1a, so that d1 reaches C3a in lna_sum within
@@ -153,12 +163,6 @@ proc draw_cg {} {
         }
     }
 
-    # gate, from the g1 pad
-    apply $rect m2 $xriser [expr {$ym1 - 0.75}] [expr {$xm1 + 0.95}] [expr {$ym1 - 0.3}]
-    apply $rect m2 $xriser $ypad [expr {$xriser + 0.5}] [expr {$ym1 - 0.3}]
-    apply $cut via1 [expr {$xm1 + 0.66}] [expr {$ym1 - 0.55}]
-    apply $rect m1 [expr {$xm1 + 0.51}] [expr {$ym1 - 0.75}] [expr {$xm1 + 0.81}] [expr {$ym1 + 0.45}]
-
     # x to the left edge on Metal5
     lassign $xband y0 y1
     apply $rect m4 $xl [expr {$ym1 + 0.7}] $xr [expr {$ym1 + 2.7}]
@@ -166,12 +170,15 @@ proc draw_cg {} {
     apply $rect via4 [expr {$xl + 0.15}] [expr {$ym1 + 0.9}] [expr {$xr - 0.15}] [expr {$ym1 + 2.5}]
     apply $rect m5 0 $y0 $xr $y1
 
-    # d1 to the right edge on Metal5
+    # d1 up to TopMetal1 at the right end of its bar, and on to the right edge
     lassign $d1band y0 y1
-    apply $rect m4 $xl [expr {$y0 - 0.1}] $xr [expr {$y1 + 0.1}]
-    apply $rect via3 [expr {$xl + 0.15}] [expr {$y0 + 0.1}] [expr {$xr - 0.15}] [expr {$y1 - 0.1}]
-    apply $rect via4 [expr {$xl + 0.15}] [expr {$y0 + 0.1}] [expr {$xr - 0.15}] [expr {$y1 - 0.1}]
-    apply $rect m5 $xl $y0 $right $y1
+    set xv [expr {$xr - 0.95}]
+    apply $rect m4 $xv $y0 $xr [expr {$y1 - 0.25}]
+    apply $rect m5 $xv $y0 $xr [expr {$y1 - 0.25}]
+    apply $rect via3 [expr {$xv + 0.1}] [expr {$y0 + 0.1}] [expr {$xr - 0.1}] [expr {$y1 - 0.35}]
+    apply $rect via4 [expr {$xv + 0.1}] [expr {$y0 + 0.1}] [expr {$xr - 0.1}] [expr {$y1 - 0.35}]
+    apply $rect via5 [expr {$xv + 0.1}] [expr {$y0 + 0.1}] [expr {$xv + 0.8}] [expr {$y1 - 0.35}]
+    apply $rect m6 [expr {$xv - 0.26}] [expr {$y0 - 0.25}] $right $y1
 
     # LOAD RESISTORS
     # RL1a right above the drain, RL1b above it, their mid1 heads joined on Metal2.
@@ -218,14 +225,14 @@ proc draw_cg {} {
 
     # PORTS
     apply $port x m5 0 [lindex $xband 0] 1.0 [lindex $xband 1]
-    apply $port d1 m5 [expr {$right - 1.0}] [lindex $d1band 0] $right [lindex $d1band 1]
-    apply $port d2 m5 0 [lindex $d2band 0] [expr {$xcb + 0.5}] [lindex $d2band 1]
+    apply $port d1 m6 [expr {$right - 1.0}] [lindex $d1band 0] $right [lindex $d1band 1]
+    apply $port d2 m6 0 [lindex $d2left 0] 1.0 [lindex $d2left 1]
     apply $port ld1 m4 $xld [expr {$top - 1.0}] [expr {$xld + 1.0}] $top
-    apply $port vb1 m4 [expr {$xrg + 0.4}] [expr {$top - 1.0}] [expr {$xrg + 1.2}] $top
+    apply $port vb1 m4 $xvb1 [expr {$top - 1.0}] [expr {$xvb1 + 0.8}] $top
     apply $port modeb m4 [expr {$xg - 0.5}] [expr {$top - 1.0}] [expr {$xg + 0.5}] $top
     apply $port vdd m3 0 [expr {$top - $rail}] 1.2 $top
     apply $port vss m3 0 0 1.2 $rail
-    apply $port g1 m2 $xriser [expr {$ypad + 4.0}] [expr {$xriser + 0.5}] [expr {$ypad + 5.0}]
+    apply $port g1 m2 $xplate [expr {$yplate - 0.9}] [expr {$xplate + 0.9}] $yplate
 
     # SAVE
     select clear

@@ -62,20 +62,23 @@ core_place lna_cg XCG $xcg $ystage
 core_place lna_sum XSUM $xsum $ystage
 
 # D2
-# The cancelling stage's Metal4 bus rises in the gap to the Metal5 strap that
-# lna_cg and lna_sum share under Cb and C3.
+# The cancelling stage's Metal4 bus steps up to TopMetal1 in the gap and
+# rises there to lna_cg's strap onto Cb's top plate. One more TopMetal1 piece
+# joins Cb to the C3 top plates.
 set y0 $ystage
-core_rect m4 66.2 [expr {$y0 + 4.35}] 68.2 [expr {$y0 + 13.6}]
-core_joined m4 m5 via4 66.7 [expr {$y0 + 11.6}] 68.2 [expr {$y0 + 13.6}]
-core_rect m5 66.7 [expr {$y0 + 11.6}] $xcg [expr {$y0 + 13.6}]
-core_rect m5 [expr {$xsum - 2.0}] [expr {$y0 + 11.6}] $xsum [expr {$y0 + 13.6}]
+core_rect m4 66.2 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 6.85}]
+core_joined m4 m5 via4 66.6 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 6.85}]
+core_rect via5 66.95 [expr {$y0 + 4.7}] 68.25 [expr {$y0 + 6.5}]
+core_rect m6 66.6 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 24.4}]
+core_rect m6 66.6 [expr {$y0 + 22.4}] $xcg [expr {$y0 + 24.4}]
+core_rect m6 [expr {$xsum - 2.0}] [expr {$y0 + 26.0}] $xsum [expr {$y0 + 28.0}]
 
 # X
 # One Metal5 jog joins Cd's bottom plate to M1's source strap.
 core_rect m5 66.2 [expr {$y0 + 39.0}] $xcg [expr {$y0 + 47.8}]
 
 # D1
-core_rect m5 [expr {$xsum - 2.0}] [expr {$y0 + 48.4}] $xsum [expr {$y0 + 50.4}]
+core_rect m6 [expr {$xsum - 2.0}] [expr {$y0 + 49.2}] $xsum [expr {$y0 + 51.2}]
 
 # RAILS
 # The stage rails meet in the gaps; the trim's rails reach them through two

@@ -67,8 +67,9 @@ proc draw_sum {} {
     set right 59.5
     set top 82.0
     set rail 2.4
-    set d2band {11.6 13.6}       ;# d2 strap, shared with lna_cg
-    set d1band {48.4 50.4}       ;# d1 strap, shared with lna_cg
+    set d2band {26.0 28.0}       ;# d2 from lna_cg, on TopMetal1
+    set d1band {49.2 51.2}       ;# d1 from lna_cg, on TopMetal1
+    set bridges {11.6 13.6}      ;# lower row of plate bridges
     set pitch 22.2               ;# C3 block
     set xc3 0.5
     set yc3 3.0
@@ -111,17 +112,18 @@ proc draw_sum {} {
     }
 
     # C3 BLOCK
-    # A 2x2 block at the bottom left, the d2 strap entering its lower left
-    # plate and M3b beside its upper right one.
+    # A 2x2 block at the bottom left, turned over so that the Metal5 plates
+    # (g3) load the gate and not the d2 pole. d2 enters the upper left top
+    # plate on TopMetal1, and M3b stands beside the upper right unit.
     foreach {name column row} {C3_0 0 0 C3_1 1 0 C3_2 0 1 C3_3 1 1} {
         apply $place $unit $name [expr {$xc3 + $column * $pitch}] [expr {$yc3 + $row * $pitch}]
     }
     set xgap [expr {$xc3 + 21.2}]
     set ygap [expr {$yc3 + 21.2}]
-    lassign $d2band y0 y1
+    lassign $bridges y0 y1
 
-    # plates bridged on Metal5 (d2) and TopMetal1 (g3)
-    apply $rect m5 0 $y0 [expr {$xgap + 1.0}] $y1
+    # plates bridged on Metal5 (g3) and TopMetal1 (d2)
+    apply $rect m5 $xgap $y0 [expr {$xgap + 1.0}] $y1
     apply $rect m5 $xgap [expr {$y0 + $pitch}] [expr {$xgap + 1.0}] [expr {$y1 + $pitch}]
     apply $rect m5 [expr {$xc3 + 9.6}] $ygap [expr {$xc3 + 11.6}] [expr {$ygap + 1.0}]
     apply $rect m5 [expr {$xc3 + 9.6 + $pitch}] $ygap [expr {$xc3 + 11.6 + $pitch}] [expr {$ygap + 1.0}]
@@ -130,23 +132,25 @@ proc draw_sum {} {
     apply $rect m6 [expr {$xc3 + 9.6}] [expr {$ygap - 1.2}] [expr {$xc3 + 11.6}] [expr {$ygap + 2.2}]
     apply $rect m6 [expr {$xc3 + 9.6 + $pitch}] [expr {$ygap - 1.2}] [expr {$xc3 + 11.6 + $pitch}] [expr {$ygap + 2.2}]
 
-    # g3 leaves the upper right unit through a tab just below the M3b gate.
+    # d2 in from the left edge
+    lassign $d2band y0 y1
+    apply $rect m6 0 $y0 [expr {$xc3 + 1.3}] $y1
+
+    # g3 leaves the upper right plate through a tab just below the M3b gate.
     set xpad_low [expr {$xc3 + $pitch + 21.8}]
-    apply $rect m6 [expr {$xpad_low - 1.8}] [expr {$ylow - 3.5}] [expr {$xpad_low + 3.1}] [expr {$ylow - 0.1}]
+    apply $rect m5 [expr {$xpad_low - 0.8}] [expr {$ylow - 3.3}] $xpad_low [expr {$ylow - 0.3}]
     apply $stack m2 m5 $xpad_low [expr {$ylow - 3.3}] [expr {$xpad_low + 2.9}] [expr {$ylow - 0.3}]
-    apply $rect via5 [expr {$xpad_low + 0.1}] [expr {$ylow - 3.0}] [expr {$xpad_low + 2.5}] [expr {$ylow - 0.6}]
 
     # C3A
-    # At the left edge right above the block, so that its plate (d1) meets
-    # the strap from lna_cg.
+    # At the left edge right above the block, so that its top plate (d1) meets
+    # the strap from lna_cg. Turned over like C3, its Metal5 plate is g3a.
     apply $place $coupling C3a $xc3a $yc3a
     lassign $d1band y0 y1
-    apply $rect m5 0 $y0 $xc3a $y1
+    apply $rect m6 0 $y0 [expr {$xc3a + 1.3}] $y1
 
-    # g3a out through a tab to the right
-    apply $rect m6 [expr {$xc3a + 28.0}] [expr {$ypad_high - 0.2}] [expr {$xpad_high + 2.9}] [expr {$ypad_high + 3.2}]
+    # g3a out through a Metal5 tab to the right
+    apply $rect m5 [expr {$xc3a + 29.0}] $ypad_high $xpad_high [expr {$ypad_high + 3.0}]
     apply $stack m2 m5 $xpad_high $ypad_high [expr {$xpad_high + 2.6}] [expr {$ypad_high + 3.0}]
-    apply $rect via5 [expr {$xpad_high + 0.1}] [expr {$ypad_high + 0.3}] [expr {$xpad_high + 2.2}] [expr {$ypad_high + 2.7}]
 
     # FOLLOWERS
     # M3b under M3a in one column. Even strips carry vss (M3b) and vdd (M3a),
@@ -207,8 +211,8 @@ proc draw_sum {} {
     apply $rect via2 [expr {$xrga + 0.6}] [expr {$top - 2.2}] [expr {$xrga + 1.0}] [expr {$top - 1.7}]
 
     # PORTS
-    apply $port d1 m5 0 [lindex $d1band 0] [expr {$xc3a + 0.5}] [lindex $d1band 1]
-    apply $port d2 m5 0 [lindex $d2band 0] [expr {$xc3 + 0.5}] [lindex $d2band 1]
+    apply $port d1 m6 0 [lindex $d1band 0] 1.0 [lindex $d1band 1]
+    apply $port d2 m6 0 [lindex $d2band 0] 1.0 [lindex $d2band 1]
     apply $port sum m4 [expr {$right - 1.5}] [expr {$top - 1.0}] [expr {$right - 0.9}] $top
     apply $port vb3 m4 [expr {$xrg + 0.4}] [expr {$top - 1.0}] [expr {$xrg + 1.2}] $top
     apply $port vdd m3 0 [expr {$top - $rail}] 1.2 $top
