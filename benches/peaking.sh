@@ -13,8 +13,8 @@ for inductor in lpk1 lpk2 lpk5; do
     for factor in 0.9 1.0 1.1; do
         copy="$out/${inductor}_$factor"
         mkdir -p "$copy/build"
-        cp -r cells top benches signoff peaknull Makefile "$copy/"
-        cp -r build/netlist "$copy/build/"
+        cp -r cells top benches signoff peaknull layout Makefile "$copy/"
+        cp -r build/netlist build/layout "$copy/build/"
         ln -s "$PWD/build/venv" "$copy/build/venv"
         awk -v l="$inductor" -v r="$resistor" -v f="$factor" '
             $1 == l { $4 = sprintf("%.4gn", f * ($4 + 0)); }
@@ -41,7 +41,7 @@ done
     echo
     echo "Each lumped inductor of the top level (lpk1 on RL1, lpk2 on RL2, the choke lpk5 on M5) was set"
     echo "10% low and 10% high, its series resistor with it, and hg and lp ran at ss_hot and ff_cold on the"
-    echo "schematic, from \`bash benches/peaking.sh\`. S21 and NF are the worst over 2 to 6 GHz at the"
+    echo "extracted core, from \`bash benches/peaking.sh\`. S21 and NF are the worst over 2 to 6 GHz at the"
     echo "picked code; k and delta the worst over 0.1 to 20 GHz and all eight codes."
     echo
     echo "| inductor | factor | bench | corner | S21 (dB) | NF (dB) | k | delta |"
