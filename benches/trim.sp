@@ -45,8 +45,8 @@ while code < 8
 end
 
 * The last pass is code 7, the least headroom for the centre unit.
-let unit_vds_code7 = v(vdd) - v(xcore.xtrim_drain18)
-let switch_vds_code7 = v(xcore.xtrim_drain18) - v(itrim)
+let unit_vds_code7 = v(vdd) - v(xcore.drain18)
+let switch_vds_code7 = v(xcore.drain18) - v(itrim)
 
 * LAW
 let unit = current[0]/21

@@ -113,6 +113,12 @@ core_rect m4 $xmode [expr {$y0 + 4.2}] [expr {$xmode + 0.4}] [expr {$ymode + 0.4
 core_rect m4 $xmode $ymode [expr {$xgate + 1.0}] [expr {$ymode + 0.4}]
 core_rect m4 $xgate [expr {$y0 + 81.0}] [expr {$xgate + 1.0}] [expr {$ymode + 0.4}]
 
+# PROBE
+# The drain of the trim's centre unit (column 18) is named, so that the trim
+# benches read the drop across that unit and its switch on the extracted core.
+core_rect m2 59.21 8.1 59.41 9.4
+label drain18 c m2
+
 # PORTS
 core_port x m5 66.2 [expr {$y0 + 40.0}] $xcg [expr {$y0 + 42.0}]
 core_port ld1 m4 [expr {$xcg + 25.5}] [expr {$y0 + 81.0}] [expr {$xcg + 26.5}] [expr {$y0 + 82.0}]

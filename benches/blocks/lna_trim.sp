@@ -44,7 +44,7 @@ let code1_open_v = v(code1)
 let code2_open_v = v(code2)
 let itrim_open[0] = i(Vtrim)
 let itrim_open_ua = itrim_open*1e6
-let unit_vds_open = v(vdd) - v(xcore.xtrim_drain18)
+let unit_vds_open = v(vdd) - v(xcore.drain18)
 print code0_open_v code1_open_v code2_open_v itrim_open_ua unit_vds_open
 
 * PINS DRIVEN AGAINST THEIR PULLS
