@@ -173,3 +173,25 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
 - Cause: RL1 and RL2 at their low corner lower both paths' gain at the slow, hot corner.
 - Fix: the buffer runs at 3.14 mA in HG and 1.78 mA in LP at tt (from 2.84 and 1.70 mA). The crossing
   now reads 12.49 and 8.09 dB, and ss_hot 13.66 and 8.66 dB. LP power at tt is 6.91 mW.
+
+## Extracted core lost LP gain at 6 GHz
+- Seen: the first extraction of the drawn core gave LP S21 of 6.53 dB and LP NF of 6.66 dB at ss_hot
+  (bench lp, `signoff sim signoff/peak_null.toml lp --corner ss_hot`, extracted), against 8.66 and
+  6.00 dB on the schematic with its wire estimates. HG S21 at ss_hot held at 13.36 dB.
+- Cause: the extraction put 81 fF on d2, 21 fF on d1 and 36 fF on sum against the 32, 14 and 10 fF
+  estimated. About 26 fF of d2's and 27 fF of sum's are the coupling between source and drain strips
+  inside M2, M3a and M3b, which the estimates left out. Taking the extracted capacitors off one net at a
+  time in the same netlist gave back 1.05 dB (d2), 0.54 dB (d1), 0.50 dB (sum) and 0.12 dB (x).
+- Fix: Cb, C3 and C3a turned over, so that their Metal5 plates sit on the gates (d2 wiring 81 to 66 fF,
+  d1 21 to 16 fF). That gained only 0.06 dB, because C3 and C3a are large beside the gate loads and
+  carry the plate back onto the drain. lpk1 then went from 2.5 to 4.4 nH, which gave 7.2 to 8.0 dB
+  in the same netlist at ss_hot. Scaling lpk2 with it lowered HG S11 at ff_cold to -8.4 dB, so lpk2
+  stays at 3 nH.
+
+## d1 capacitance of the extracted core
+- Seen: c_d1 (bench core of `signoff/lna_core.toml`) reads 105.6 fF at ss_hot against its 86 fF.
+- Cause: with every extracted capacitor taken out of the netlist the core still reads 77.2 fF, 5 fF over
+  the schematic's devices, because the extracted transistors are simulated finger by finger. With
+  only d1's own capacitors taken out it reads 94.9 fF: C3a's Metal5 plate and the gate wiring on g3a
+  reach d1 through C3a.
+- Status: open, listed in `signoff/pending` with the attempts.
