@@ -90,9 +90,9 @@ crossings: venv netlists layout
 peaking: venv netlists layout
 	bash benches/peaking.sh
 
-budget: venv netlists
-	signoff sim signoff/peak_null.toml budget --corner tt --schematic
-	signoff sim signoff/peak_null.toml budget_lp --corner tt --schematic
+budget: venv netlists layout
+	signoff sim signoff/peak_null.toml budget --corner tt
+	signoff sim signoff/peak_null.toml budget_lp --corner tt
 	$(PYTHON) -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 

@@ -31,7 +31,7 @@ GROUPS = (
 
 HEAD = """# Gain and noise budget
 
-The budget is taken at tt (1.20 V, 27 C) and code 4 on the schematic, from one AC run and one
+The budget is taken at tt (1.20 V, 27 C) and code 4 on the extracted core, from one AC run and one
 `.noise` run of the whole amplifier between 50-ohm ports with the pad capacitances. The gain steps are
 ratios of node voltages at the same frequency, so that each pole and divider of the signal path shows
 as its own line. Each noise line is the output noise power of a group of devices over that of the

@@ -13,7 +13,7 @@ HEAD = """# Crossings
 
 The crossings are corners that the specification's ranges allow beyond its five: passives opposite to
 the MOS corner, hot and cold, and fast and hot at the low supply. Each bench ran once at each crossing
-on the schematic, without mismatch, from
+on the extracted core, without mismatch, from
 
     {command}
 

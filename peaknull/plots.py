@@ -31,7 +31,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("hg", type=Path, help="run folder of bench hg at one corner")
     parser.add_argument("lp", type=Path, help="run folder of bench lp at the same corner")
-    parser.add_argument("--title", default="tt, schematic")
+    parser.add_argument("--title", default="tt, extracted core")
     parser.add_argument("--out", type=Path, default=Path("doc/sparameters_tt.png"))
     arguments = parser.parse_args(argv)
 

@@ -36,7 +36,9 @@ def main(argv=None):
     except (OSError, ValueError, KeyError) as problem:
         sys.exit(f"results: {problem}")
     notes = " ".join(report["checks"]["spec"].get("notes", []))
-    source = "schematic" if "no layout extracted" in notes else "extracted"
+    # The buffer and bias cells stay schematic; the column names what the core was.
+    core_schematic = re.search(r"lna_core[\w, ]*: simulated from the SPICE netlist", notes)
+    source = "schematic" if core_schematic else "extracted"
     print("| row | worst figure | limit | at | source | verdict |")
     print("|---|---|---|---|---|---|")
     for name, value, limit, corner, status in found:
