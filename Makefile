@@ -69,12 +69,12 @@ signoff: venv netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tt: venv netlists layout
-	@missed=""; for bench in $(BENCHES); do echo "== $$bench (tt, schematic)"; \
+	@missed=""; for bench in $(BENCHES); do echo "== $$bench (tt, extracted core)"; \
 		signoff sim signoff/peak_null.toml $$bench --corner tt || missed="$$missed $$bench"; done; \
 	if [ -n "$$missed" ]; then echo "make tt: a row missed or a run failed in:$$missed"; exit 1; fi
 
 corners: venv netlists layout
-	@missed=""; for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, schematic)"; \
+	@missed=""; for corner in $(CORNERS); do for bench in $(BENCHES); do echo "== $$bench ($$corner, extracted core)"; \
 		signoff sim signoff/peak_null.toml $$bench --corner $$corner --samples 0 || missed="$$missed $$bench@$$corner"; \
 		done; done; \
 	if [ -n "$$missed" ]; then echo "make corners: a row missed or a run failed in:$$missed"; exit 1; fi

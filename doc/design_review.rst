@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began. Each finding below was worked as a concrete failing case
 against the plan, and the plan was changed as stated. No limit was eased. The last column names the run
 or test that covers the finding in this project; a finding whose part is not built yet says so.
-Figures quoted in the table come from ``signoff run signoff/peak_null.toml`` on the schematic, or from
-the bench that the line names.
+Figures quoted in the table come from ``signoff run signoff/peak_null.toml`` on the schematic before the
+core was drawn, or from the bench that the line names; a line that says "extracted" quotes the same
+run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,9 @@ the bench that the line names.
      - Serious
      - Shunt peaking on RL2 (3 nH) and RL1 (2.5 nH), and a 4 nH choke on M5's drain, lumped at the top
        level. Coupling caps sized from the measured dividers (0.90 to 0.96, budget at tt), A taken
-       with ro2. HG S21 is 13.66 dB and LP S21 8.66 dB at ss_hot, their worst corners.
+       with ro2. HG S21 is 13.66 dB and LP S21 8.66 dB at ss_hot, their worst corners. Extracted, with
+       RL1's peaking at 3.75 nH and the choke at 3.2 nH: HG S21 12.68 dB and LP S21 7.38 dB at ss_hot,
+       LP unmet and listed in ``signoff/pending``.
      - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
        (benches budget, budget_lp).
    * - R2
@@ -115,18 +118,25 @@ the bench that the line names.
      - Serious
      - M5's drain on a 4 nH choke (RD removed), peaking on RL1 through ld1 (2.5 nH), RL1 switched from
        158 ohm in HG to 238 ohm in LP, LP current moved to the summing stage (0.97 mA) and the buffer
-       (1.78 mA) with M2 at 1.27 to 2.02 mA. LP S21 8.66 dB at ss_hot, 6.91 mW at tt, code 7.
+       (1.78 mA) with M2 at 1.27 to 2.02 mA. LP S21 8.66 dB at ss_hot, 6.91 mW at tt, code 7. On the
+       extracted core the choke is 3.2 nH and RL1's peaking 3.75 nH, and LP S21 is 7.38 dB at ss_hot,
+       unmet (S1).
        With each peaking inductor and the choke 10% low and high at ss_hot and ff_cold, HG S21 stays
-       at 13.24 dB or more, LP S21 at 8.46 dB or more, and k at 7.49 or more (``doc/peaking.md``).
+       at 12.12 dB or more, LP S21 at 7.21 dB or more (under its 8 dB, as at the nominal values), and k
+       at 7.78 or more (``doc/peaking.md``, extracted).
      - Row s21_lp at every corner (bench lp); power_lp (bench tran); ``make peaking``; five LP
        attempts in ``doc/failures.md``.
    * - R17
      - A layout slip of 20 fF per node took HG S21 under 12 dB at ss_hot; cap_cmim has no bottom plate.
      - Serious
-     - Each MIM's bottom plate (0.01 fF/um2) is in the wire loads of its driven node: 31 fF of Cd on x,
+     - Each MIM's bottom plate (0.01 fF/um2) was in the wire loads of its driven node: 31 fF of Cd on x,
        Cb's 4 fF and C3's 16 fF on d2, C3a's 8 fF on d1, C5's 25 fF on sum, CF's and Cout's 36 fF on
-       ld5. HG S21 at ss_hot is 13.66 dB on the schematic.
-     - Row s21_hg at ss_hot (bench hg); the extracted core is not drawn yet (S1).
+       ld5. HG S21 at ss_hot was 13.66 dB on the schematic. The core is now drawn and extracted (S1),
+       and the extraction carries the MIM plates of Cd, Cb, C3 and C3a; Cb, C3 and C3a have their
+       Metal5 plates on the gates. Extracted wiring is 61 fF on x, 16 fF on d1, 66 fF on d2 and 36 fF
+       on sum against 51, 14, 32 and 10 fF estimated. HG S21 at ss_hot is 12.68 dB, extracted. The
+       buffer's MIMs stay in the wire loads of lna_buf.
+     - Row s21_hg at ss_hot (bench hg, extracted); bench wires of ``signoff/lna_core.toml``.
    * - R18
      - M3b left saturation under a -30 dBm tone at ss_cold (-0.020 V).
      - Serious
@@ -209,9 +219,14 @@ the bench that the line names.
      - The core cells pass DRC, LVS and extraction one by one while the wires for ``x``, d1, d2 and itrim
        between them never exist in layout; 40 fF on d2 lowers its pole by about 19%.
      - Serious
-     - The core is to be drawn and extracted as one layout, lna_core, with DRC, LVS and extraction run on
-       it whole, and its netlist used by hg, lp and the model.
-     - Not built yet: listed in ``signoff/pending`` (lna_core).
+     - The core is drawn as one layout, lna_core (``layout/lna_core.tcl``, 170.2 x 101.8 um), with DRC,
+       LVS and extraction run on it whole, and every bench of ``signoff/peak_null.toml`` simulates its
+       extracted netlist. d1 runs about 11 um on TopMetal1 from M1's drain to C3a. The extraction moved
+       LP S21 at ss_hot from 8.66 to 6.53 dB at first: 26 fF of d2's and 27 fF of sum's wiring are the
+       source-drain strip coupling inside M2, M3a and M3b. With RL1's peaking raised it is 7.38 dB,
+       unmet; c_d1 is 105.6 fF against 86 fF. Both are listed in ``signoff/pending`` with their attempts.
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, pex, row c_d1, bench wires, the layout fault
+       no_m2_tie caught by the kit's LU.b and by ``make rules``); row s21_lp (bench lp, extracted).
    * - S2
      - Binding rows are judged at the code of the transistor search, while the specification takes them
        at the code the model picks; a wrong model pick would pass unseen.

@@ -27,49 +27,50 @@ buffer drives 50 ohm from a drain fed by a lumped choke.
 
 Each figure is the worst over the five corners of the specification (tt; ss_hot and ss_cold at
 1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-seed mismatch samples at tt for
-nf_hg_mismatch, from `signoff run signoff/peak_null.toml` on the schematic. The table is typed out by
+nf_hg_mismatch, from `signoff run signoff/peak_null.toml`. The core (lna_core) is simulated from its
+extracted layout, and lna_buf and lna_bias from their schematics, so the source column says
+"extracted". The table is typed out by
 `build/venv/bin/python -m peaknull.results build/signoff/peak_null/report.json` from that run's report.
-Rows from cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The core
-is not drawn yet, so no figure is extracted, and the model is not built. The unmet rows stand in
-`signoff/pending` with their attempts.
+Rows from cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The model
+is not built. The unmet rows stand in `signoff/pending` with their attempts.
 
 | row | worst figure | limit | at | source | verdict |
 |---|---|---|---|---|---|
-| s21_hg | 13.66 dB | at least 12 | ss_hot | schematic | met |
-| nf_hg | 4.724 dB | at most 5 | ff_hot | schematic | met |
-| nf_hg_mismatch | 4.053 dB | at most 5 | tt sample 8 | schematic | met |
-| s11_hg | -10.22 dB | at most -8 | ff_cold | schematic | met |
-| k_hg | 7.813 | at least 1 | ff_cold | schematic | met |
-| delta_hg | 0.6165 | at most 1 | ss_hot | schematic | met |
-| s21_lp | 8.664 dB | at least 8 | ss_hot | schematic | met |
-| nf_lp | 5.997 dB | at most 6.5 | ss_hot | schematic | met |
-| s11_lp | -12.29 dB | at most -8 | ss_cold | schematic | met |
-| k_lp | 12.48 | at least 1 | ff_cold | schematic | met |
-| delta_lp | 0.69 | at most 1 | ss_hot | schematic | met |
-| power_hg | 12.72 mW | at most 14 | tt | schematic | met |
-| power_lp | 6.912 mW | at most 7 | tt | schematic | met |
-| function_tt | 17.41 dB | at least 12 | tt | schematic | met |
-| function | 15.75 dB | at least 12 | ss_hot | schematic | met |
-| quiet | 1.861e-05 mV | at most 1 | ss_hot | schematic | met |
+| s21_hg | 12.68 dB | at least 12 | ss_hot | extracted | met |
+| nf_hg | 4.699 dB | at most 5 | ff_hot | extracted | met |
+| nf_hg_mismatch | 4.042 dB | at most 5 | tt sample 26 | extracted | met |
+| s11_hg | -10.28 dB | at most -8 | ss_cold | extracted | met |
+| k_hg | 7.967 | at least 1 | ff_cold | extracted | met |
+| delta_hg | 0.6362 | at most 1 | ss_hot | extracted | met |
+| s21_lp | 7.378 dB | at least 8 | ss_hot | extracted | unmet |
+| nf_lp | 6.301 dB | at most 6.5 | ss_hot | extracted | met |
+| s11_lp | -11.71 dB | at most -8 | ss_cold | extracted | met |
+| k_lp | 13.59 | at least 1 | ff_cold | extracted | met |
+| delta_lp | 0.708 | at most 1 | ss_hot | extracted | met |
+| power_hg | 12.73 mW | at most 14 | tt | extracted | met |
+| power_lp | 6.915 mW | at most 7 | tt | extracted | met |
+| function_tt | 18.25 dB | at least 12 | tt | extracted | met |
+| function | 16.26 dB | at least 12 | ss_hot | extracted | met |
+| quiet | 1.516e-05 mV | at most 1 | ss_hot | extracted | met |
 | model_nf | not measured |  |  |  | unmet |
-| cx_max | 0.1843 pF | at most 0.45 | ff_hot | schematic | met |
-| gx_min | 12.33 mS | at least 18 | ss_hot | schematic | unmet |
-| balance_hg | 0.2887 | at most 0.1 | ss_hot | schematic | unmet |
-| replica_m1 | 0.04737 V | at most 0.1 | ff_hot | schematic | met |
-| replica_m2 | 0.06079 V | at most 0.1 | ff_cold | schematic | met |
-| replica_m3b | 0.01291 V | at most 0.1 | ff_hot | schematic | met |
-| replica_m5 | 0.05001 V | at most 0.1 | ss_hot | schematic | met |
-| trim_ratio_hg | 1.589 | at least 1.5833, at most 1.75 | ff_hot | schematic | met |
-| trim_ratio_lp | 1.561 | at least 1.5833, at most 1.75 | ff_hot | schematic | unmet |
-| bias_margin | 0.05471 V | at least 0.05 | ff_hot | schematic | met |
-| code_pulls | 1.917 uA | at most 5 | ff_cold | schematic | met |
-| sum_margin | 0.159 V | at least 0.15 | ss_cold | schematic | met |
-| trim_law | 0.1612 units | at most 1 | ff_hot | schematic | met |
-| trim_monotonic | 1 | at least 1 | tt | schematic | met |
-| pins_open_mode | 1 | at least 1 | tt | schematic | met |
-| pins_open_code | 4 | at least 4, at most 4 | tt | schematic | met |
-| iip3 (stretch) | -10.23 dBm | at least -8 | tt | schematic | unmet |
-| nf_4g (stretch) | 3.305 dB | at most 4 | tt | schematic | met |
+| cx_max | 0.05274 pF | at most 0.45 | ff_hot | extracted | met |
+| gx_min | 10.87 mS | at least 18 | ss_hot | extracted | unmet |
+| balance_hg | 0.4959 | at most 0.1 | ss_hot | extracted | unmet |
+| replica_m1 | 0.04518 V | at most 0.1 | ff_hot | extracted | met |
+| replica_m2 | 0.06079 V | at most 0.1 | ff_cold | extracted | met |
+| replica_m3b | 0.01291 V | at most 0.1 | ff_hot | extracted | met |
+| replica_m5 | 0.05318 V | at most 0.1 | ss_hot | extracted | met |
+| trim_ratio_hg | 1.589 | at least 1.5833, at most 1.75 | ff_hot | extracted | met |
+| trim_ratio_lp | 1.561 | at least 1.5833, at most 1.75 | ff_hot | extracted | unmet |
+| bias_margin | 0.05471 V | at least 0.05 | ff_hot | extracted | met |
+| code_pulls | 1.917 uA | at most 5 | ff_cold | extracted | met |
+| sum_margin | 0.1546 V | at least 0.15 | ss_cold | extracted | met |
+| trim_law | 0.1613 units | at most 1 | ff_hot | extracted | met |
+| trim_monotonic | 1 | at least 1 | tt | extracted | met |
+| pins_open_mode | 1 | at least 1 | tt | extracted | met |
+| pins_open_code | 4 | at least 4, at most 4 | tt | extracted | met |
+| iip3 (stretch) | -8.91 dBm | at least -8 | tt | extracted | unmet |
+| nf_4g (stretch) | 3.176 dB | at most 4 | tt | extracted | met |
 
 The noise figure is quoted after trim (at the picked code) and before it (code 4), worst over 2 to
 6 GHz, from the same run (benches hg and lp). The pick takes the code whose |rho| at 4 GHz is nearest
@@ -78,20 +79,23 @@ beside it.
 
 | corner | HG code | HG rho | HG NF after / before trim | LP code | LP rho | LP NF after / before trim |
 |---|---|---|---|---|---|---|
-| tt | 7 | 0.88 at -64 deg | 3.91 / 4.14 dB | 7 | 0.48 at -43 deg | 5.06 / 5.40 dB |
-| ss_hot | 7 | 0.71 at -60 deg | 4.61 / 4.80 dB | 7 | 0.44 at -42 deg | 6.00 / 6.38 dB |
-| ss_cold | 7 | 0.79 at -63 deg | 3.28 / 3.45 dB | 7 | 0.47 at -43 deg | 4.33 / 4.66 dB |
-| ff_cold | 4 | 1.01 at -67 deg | 3.59 / 3.59 dB | 7 | 0.54 at -44 deg | 4.30 / 4.60 dB |
-| ff_hot | 7 | 0.96 at -65 deg | 4.72 / 4.99 dB | 7 | 0.50 at -43 deg | 5.85 / 6.15 dB |
+| tt | 7 | 0.61 at -67 deg | 3.89 / 4.12 dB | 7 | 0.40 at -43 deg | 5.22 / 5.59 dB |
+| ss_hot | 7 | 0.50 at -61 deg | 4.60 / 4.80 dB | 7 | 0.37 at -42 deg | 6.30 / 6.71 dB |
+| ss_cold | 7 | 0.56 at -64 deg | 3.26 / 3.44 dB | 7 | 0.40 at -42 deg | 4.48 / 4.84 dB |
+| ff_cold | 7 | 0.71 at -72 deg | 3.35 / 3.56 dB | 7 | 0.44 at -44 deg | 4.32 / 4.63 dB |
+| ff_hot | 7 | 0.63 at -70 deg | 4.70 / 4.97 dB | 7 | 0.41 at -44 deg | 5.93 / 6.28 dB |
 
-In HG |rho| moves about 20% over the corners while the eight codes move it by -8% to +4%, so the slow
-corners pick code 7 and still miss the balance row. In LP the upper segment of RL1 is switched in for
-gain, rho falls to about 0.5, and the pick sits at code 7, where the noise figure is lowest.
+On the extracted core |rho| sits at 0.50 to 0.71 in HG, so every corner picks code 7 and misses the
+balance row. The extraction's loads on d2 and sum, and the peaking on d1 raised for LP S21, lower |rho|
+against the schematic's 0.71 to 1.01. The noise figure still meets its rows at every corner, and the
+raised peaking lowered it (HG NF at 4 GHz and ss_hot from 4.16 to 3.90 dB, bench hg, extracted). In LP the upper
+segment of RL1 is switched in for gain, rho falls to about 0.4, and the pick sits at code 7, where the
+noise figure is lowest.
 
 ![S21, S11 and noise figure at tt](doc/sparameters_tt.png)
 
-S21, S11 and noise figure at tt on the schematic, at the code picked in each mode, from the hg and lp
-benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make plots`. The dotted lines
+S21, S11 and noise figure at tt on the extracted core, at the code picked in each mode, from the hg and
+lp benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make plots`. The dotted lines
 are the limits.
 
 The crossings that the ranges allow (passives opposite to the MOS corner, hot and cold, and fast and
@@ -117,6 +121,59 @@ resistors whose body sits at VSS while the resistor sits near VDD (xbias.xrf1, x
 xcg.xrl1a and others); the benches print their count as log_warning_lines. They were not traced
 further; no run at tt prints them.
 
+## Layout
+
+The core, lna_core, is drawn by `layout/lna_core.tcl`, which places the four cells that
+`layout/trim.tcl`, `layout/cs.tcl`, `layout/cg.tcl` and `layout/sum.tcl` draw from the kit's devices,
+and wires them by hand. `make layout` runs the script in Magic and adds EXTBlock over the rppd bodies
+with KLayout, giving `build/layout/lna_core.gds`; no GDS is committed. The core is 170.2 x 101.8 um.
+
+![lna_core layout](doc/lna_core.png)
+
+The picture is drawn by `make picture` from the built layout.
+
+- The trim row runs along the bottom: 35 unit sources and their switches in one common-centroid row
+  with a dummy at each end, the code inverters and weak pulls at its left, and the pins on the left edge.
+- The cancelling stage sits at the left: M2's 20 units and M2r in one interdigitated row with a dummy at
+  each end and a substrate tie under the whole row, Cd as a 2x2 block of MIMs right above M2's gates,
+  RL2 and Msw beside the row, and the replica load under the vdd rail.
+- The input stage sits right of it, with M1 at its right edge, RL1a and RL1b right above M1's drain, and
+  Cb with its corner under M1's gate.
+- The summing stage sits at the right: C3a across the gap from M1's drain, the 2x2 C3 block below it,
+  and M3a stacked on M3b at the right edge, sharing the sum strap.
+- d2 crosses from the cancelling stage to the top plates of Cb and C3 on TopMetal1, and d1 runs about
+  11 um on TopMetal1 from M1's drain to C3a. Cb, C3 and C3a have their Metal5 plates on the gates.
+
+`signoff run signoff/lna_core.toml` signs off the drawn core alone: zero errors in the kit's DRC deck,
+an LVS match, a C-only extraction, the row c_d1 from `benches/core.sp`, and the wiring bench. c_d1 reads
+105.6 fF at ss_hot against its 86 fF and stands in `signoff/pending`. Every bench of
+`signoff/peak_null.toml` simulates the extracted core.
+
+| net | extracted wiring (fF) | schematic's estimate (fF) |
+|---|---|---|
+| x | 61.0 | 51 |
+| d1 | 15.7 | 14 |
+| d2 | 65.6 | 32 |
+| sum | 36.3 | 10 |
+
+The extracted figure is the sum of every capacitor of the extracted netlist with a plate on the net
+(bench wires of `signoff/lna_core.toml`, extracted, no corner changes it). It counts coupling to other
+signal nets too: the top-plate edges of Cd onto g2 (17 fF of x's) and of Cb and C3 onto g1 and g3
+(10 fF of d2's), and the coupling between the source and drain strips inside M2 (about 26 fF of d2's)
+and inside M3a and M3b (about 27 fF of sum's). The estimate is the wire load that the leaf schematics
+carried before the core was drawn.
+
+`make rules` measures two of the kit's rules on the built core with our own KLayout script
+(`peaknull/rules.py`): LU.b, where every part of an N+ area outside a well must lie within 20 um of a
+substrate tie, and the wide-metal spacings (M1.e, M2.e to M5.e, M1.f to M5.f, TM2.bR). It prints each
+rule's count of violations and worst figure. On the core every count is 0; LU.b's worst point is
+4.86 um from a tie, and M5.f's worst space is 0.600 um, at its limit.
+
+Two faults are planted in a copy by the sign-off. `tests/faults/no_m2_tie.patch` leaves out the
+substrate tie beside M2, which the kit's DRC (LU.b, 15 areas) and `make rules` (LU.b, 17 areas, worst
+31.24 um) both catch. `tests/faults/boost_from_d1.patch` takes Cb from d1 in the layout and the
+schematic together, which s11_hg catches.
+
 ## Ports
 
 | port | direction | function |
@@ -132,10 +189,12 @@ further; no run at tt prints them.
 
 | path | contents |
 |---|---|
-| `cells/*.sch` | the six leaf cells as xschem schematics; lna_trim's regular array is typed out by `cells/gen_lna_trim.py` |
+| `cells/*.sch` | the six leaf cells and the core sheet (lna_core) as xschem schematics; lna_trim's regular array is typed out by `cells/gen_lna_trim.py` |
+| `layout/` | the Magic scripts that draw the core, and the KLayout scripts for EXTBlock and the picture |
 | `top/peak_null.spice` | the top level, hand-written, with the lumped inductors (Q = 10 at 4 GHz) |
 | `benches/` | ngspice decks (tran, iip3, trim, pins_open, replicas), the block benches, the crossings configuration and the peaking script |
-| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches, the budget and the crossings table |
+| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches, the budget, the crossings table, the wiring sums and the layout rules |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | budget, crossings, peaking inductors 10% off, design review, design failures, the plot of the main curves |
 
@@ -143,20 +202,15 @@ further; no run at tt prints them.
 
 These parts come later, and each stands in `signoff/pending` until it is built.
 
-- The core layout, `lna_core`. The input, cancelling and summing stages with Cb, Cd and the trim
-  switches are drawn and wired as one layout, so that the wires for `x`, d1, d2 and itrim exist. DRC,
-  LVS and extraction run on that layout whole, and hg, lp and the model simulate its extracted netlist.
-  The servo amplifier and the itrim diode sit in lna_bias, so itrim, d2r and vb2 cross from the core to
-  the bias block.
 - The model. It picks the trim code at each corner and mode from block simulations, and hg and lp
   (their mismatch samples too) are then judged at the model's code, with the transistor search's code
   printed beside it as a check. Until then hg and lp use the transistor search.
-- The trim fault (an MSB of 4 units) and the layout fault (the substrate tie beside M2 left out), our
-  own LU.b and wide-metal spacing script, and the datasheet.
+- The trim fault (an MSB of 4 units) and the datasheet.
 
 ## Running
 
-The main job runs every bench at tt on the schematic and prints its figures and rows:
+The main job builds the core's layout and runs every bench at tt on its extracted netlist, and prints
+the figures and rows:
 
     make tt
 
@@ -169,17 +223,19 @@ The tests, which `.ci/run` calls:
 
     make test
 
-Both build the Python environment first (`make venv`: numpy, scipy, scikit-rf, pytest and matplotlib in
-build/venv, which the bench commands also use). `make signoff` runs the whole sign-off on every
+Both build the Python environment first (`make venv`: numpy, scipy, scikit-rf, pytest, matplotlib and
+the klayout module in build/venv, which the bench commands also use). `make layout` builds the core's
+layout, `make rules` measures LU.b and the wide-metal spacing on it, and `make picture` draws
+`doc/lna_core.png`. `make signoff` runs the whole sign-off on every
 configuration in `signoff/`, `make corners` runs every bench at each of the five corners without
 mismatch, `make crossings` runs the block benches and hg and lp at the crossings and types out
 `doc/crossings.md` (outside CI), `make peaking` runs hg and lp with each peaking inductor 10% off and
 types out `doc/peaking.md`, and `make budget` types out `doc/budget.md`.
 
-The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem and the
-IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem, Magic
+8.3, netgen, KLayout 0.30 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 The IP has no clocked logic and no RTL, so the logic parts of the check (a self-checking bench, an
 Icarus reset test, the OpenROAD flow and a logic fault) do not apply. Every Python package that the
-project imports (numpy, scipy, scikit-rf, pytest, matplotlib) was available.
+project imports (numpy, scipy, scikit-rf, pytest, matplotlib, klayout) was available.

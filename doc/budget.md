@@ -1,6 +1,6 @@
 # Gain and noise budget
 
-The budget is taken at tt (1.20 V, 27 C) and code 4 on the schematic, from one AC run and one
+The budget is taken at tt (1.20 V, 27 C) and code 4 on the extracted core, from one AC run and one
 `.noise` run of the whole amplifier between 50-ohm ports with the pad capacitances. The gain steps are
 ratios of node voltages at the same frequency, so that each pole and divider of the signal path shows
 as its own line. Each noise line is the output noise power of a group of devices over that of the
@@ -15,65 +15,65 @@ The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` 
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| 2 v(x) / vs, the input divider with Ls and the pads | 0.785 | 0.773 | 0.997 |
-| d1 / x, common gate with the boost | 5.025 | 7.174 | 7.717 |
-| g2 / x, the Cd divider | 0.904 | 0.910 | 0.949 |
-| d2 / g2, the cancelling stage with peaked RL2 | 4.079 | 4.603 | 3.059 |
-| g3 / d2, the C3 divider | 0.936 | 0.936 | 0.934 |
-| sum / x, the summing stage output | 6.526 | 7.718 | 6.493 |
-| g5 / sum, the C5 divider | 0.946 | 0.947 | 0.949 |
-| RFOUT / g5, the buffer into 50 ohm | 1.100 | 1.341 | 1.346 |
-| S21 (dB) | 14.5 | 17.6 | 18.4 |
+| 2 v(x) / vs, the input divider with Ls and the pads | 0.795 | 0.859 | 1.045 |
+| d1 / x, common gate with the boost | 5.216 | 7.883 | 7.294 |
+| g2 / x, the Cd divider | 0.906 | 0.921 | 0.947 |
+| d2 / g2, the cancelling stage with peaked RL2 | 3.997 | 3.987 | 2.266 |
+| g3 / d2, the C3 divider | 0.921 | 0.918 | 0.927 |
+| sum / x, the summing stage output | 6.503 | 7.635 | 5.509 |
+| g5 / sum, the C5 divider | 0.947 | 0.947 | 0.948 |
+| RFOUT / g5, the buffer into 50 ohm | 0.974 | 1.312 | 1.357 |
+| S21 (dB) | 13.6 | 18.2 | 17.4 |
 
 ## Gain in LP
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| 2 v(x) / vs, the input divider with Ls and the pads | 0.927 | 1.036 | 1.111 |
-| d1 / x, common gate with the boost | 5.116 | 4.917 | 4.144 |
-| g2 / x, the Cd divider | 0.929 | 0.942 | 0.953 |
-| d2 / g2, the cancelling stage with peaked RL2 | 2.663 | 2.273 | 1.777 |
-| g3 / d2, the C3 divider | 0.932 | 0.936 | 0.942 |
-| sum / x, the summing stage output | 5.501 | 4.575 | 3.323 |
-| g5 / sum, the C5 divider | 0.953 | 0.954 | 0.955 |
-| RFOUT / g5, the buffer into 50 ohm | 0.746 | 0.913 | 0.919 |
-| S21 (dB) | 11.2 | 12.3 | 10.2 |
+| 2 v(x) / vs, the input divider with Ls and the pads | 0.953 | 1.114 | 1.171 |
+| d1 / x, common gate with the boost | 4.986 | 4.647 | 3.708 |
+| g2 / x, the Cd divider | 0.931 | 0.945 | 0.954 |
+| d2 / g2, the cancelling stage with peaked RL2 | 2.517 | 1.940 | 1.443 |
+| g3 / d2, the C3 divider | 0.916 | 0.920 | 0.931 |
+| sum / x, the summing stage output | 5.216 | 4.069 | 2.755 |
+| g5 / sum, the C5 divider | 0.954 | 0.954 | 0.955 |
+| RFOUT / g5, the buffer into 50 ohm | 0.659 | 0.892 | 0.925 |
+| S21 (dB) | 9.9 | 11.7 | 9.1 |
 
 ## Noise in HG
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| M2, the cancelling device | 0.649 | 0.581 | 0.639 |
-| RL1 and its mode switch | 0.297 | 0.225 | 0.131 |
-| RL2 and the mode switch | 0.145 | 0.083 | 0.030 |
-| summing stage (M3a, M3b, Rg3a, Rg3) | 0.234 | 0.159 | 0.137 |
-| buffer (M5, RF, Rg5) | 0.120 | 0.081 | 0.062 |
+| M2, the cancelling device | 0.000 | 0.000 | 0.000 |
+| RL1 and its mode switch | 0.000 | 0.000 | 0.000 |
+| RL2 and the mode switch | 0.000 | 0.000 | 0.000 |
+| summing stage (M3a, M3b, Rg3a, Rg3) | 0.000 | 0.000 | 0.000 |
+| buffer (M5, RF, Rg5) | 0.119 | 0.068 | 0.077 |
 | loss of Ls | 0.094 | 0.024 | 0.011 |
-| M1, the residue after cancellation | 0.001 | 0.045 | 0.143 |
-| Rg2, M2r and its replica load | 0.013 | 0.014 | 0.015 |
-| loss of the peaking inductors | 0.038 | 0.026 | 0.028 |
-| Rg1 | 0.002 | 0.002 | 0.003 |
-| bias and trim | 0.000 | 0.000 | 0.002 |
-| noise factor F | 2.59 | 2.24 | 2.20 |
-| noise figure (dB) | 4.14 | 3.50 | 3.42 |
+| M1, the residue after cancellation | 0.000 | 0.000 | 0.000 |
+| Rg2, M2r and its replica load | 0.000 | 0.000 | 0.000 |
+| loss of the peaking inductors | 0.048 | 0.033 | 0.033 |
+| Rg1 | 0.000 | 0.000 | 0.000 |
+| bias and trim | 0.000 | 0.001 | 0.002 |
+| noise factor F | 2.58 | 2.18 | 2.15 |
+| noise figure (dB) | 4.12 | 3.38 | 3.33 |
 
 ## Noise in LP
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| M2, the cancelling device | 1.047 | 0.951 | 1.091 |
-| RL1 and its mode switch | 0.336 | 0.277 | 0.229 |
-| RL2 and the mode switch | 0.308 | 0.221 | 0.158 |
-| summing stage (M3a, M3b, Rg3a, Rg3) | 0.310 | 0.310 | 0.407 |
-| buffer (M5, RF, Rg5) | 0.189 | 0.200 | 0.298 |
+| M2, the cancelling device | 0.000 | 0.000 | 0.000 |
+| RL1 and its mode switch | 0.000 | 0.000 | 0.000 |
+| RL2 and the mode switch | 0.000 | 0.000 | 0.000 |
+| summing stage (M3a, M3b, Rg3a, Rg3) | 0.000 | 0.000 | 0.000 |
+| buffer (M5, RF, Rg5) | 0.201 | 0.220 | 0.389 |
 | loss of Ls | 0.094 | 0.024 | 0.011 |
-| M1, the residue after cancellation | 0.026 | 0.076 | 0.220 |
-| Rg2, M2r and its replica load | 0.013 | 0.014 | 0.014 |
-| loss of the peaking inductors | 0.059 | 0.033 | 0.034 |
-| Rg1 | 0.006 | 0.006 | 0.007 |
-| bias and trim | 0.000 | 0.000 | 0.001 |
-| noise factor F | 3.39 | 3.11 | 3.47 |
-| noise figure (dB) | 5.30 | 4.93 | 5.40 |
+| M1, the residue after cancellation | 0.000 | 0.000 | 0.000 |
+| Rg2, M2r and its replica load | 0.000 | 0.000 | 0.000 |
+| loss of the peaking inductors | 0.075 | 0.044 | 0.047 |
+| Rg1 | 0.000 | 0.000 | 0.000 |
+| bias and trim | 0.000 | 0.000 | 0.002 |
+| noise factor F | 3.43 | 3.16 | 3.62 |
+| noise figure (dB) | 5.35 | 4.99 | 5.59 |
 
 ## Reading the budget
 

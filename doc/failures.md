@@ -176,22 +176,29 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
 
 ## Extracted core lost LP gain at 6 GHz
 - Seen: the first extraction of the drawn core gave LP S21 of 6.53 dB and LP NF of 6.66 dB at ss_hot
-  (bench lp, `signoff sim signoff/peak_null.toml lp --corner ss_hot`, extracted), against 8.66 and
-  6.00 dB on the schematic with its wire estimates. HG S21 at ss_hot held at 13.36 dB.
+  (bench lp, `signoff sim signoff/peak_null.toml lp --corner ss_hot`, extracted), against 8.66 and 6.00
+  dB on the schematic with its wire estimates. HG S21 at ss_hot held at 13.36 dB.
 - Cause: the extraction put 81 fF on d2, 21 fF on d1 and 36 fF on sum against the 32, 14 and 10 fF
   estimated. About 26 fF of d2's and 27 fF of sum's are the coupling between source and drain strips
   inside M2, M3a and M3b, which the estimates left out. Taking the extracted capacitors off one net at a
-  time in the same netlist gave back 1.05 dB (d2), 0.54 dB (d1), 0.50 dB (sum) and 0.12 dB (x).
-- Fix: Cb, C3 and C3a turned over, so that their Metal5 plates sit on the gates (d2 wiring 81 to 66 fF,
-  d1 21 to 16 fF). That gained only 0.06 dB, because C3 and C3a are large beside the gate loads and
-  carry the plate back onto the drain. lpk1 then went from 2.5 to 4.4 nH, which gave 7.2 to 8.0 dB
-  in the same netlist at ss_hot. Scaling lpk2 with it lowered HG S11 at ff_cold to -8.4 dB, so lpk2
-  stays at 3 nH.
+  time in a copy of that run's netlist (the lp command rerun on it) gave back 1.05 dB (d2), 0.54 dB
+  (d1), 0.50 dB (sum) and 0.12 dB (x).
+- Attempts: (1) Cb, C3 and C3a turned over, so that their Metal5 plates sit on the gates (d2 wiring 81
+  to 66 fF, d1 21 to 16 fF). That gained only 0.06 dB, because C3 and C3a are large beside the gate
+  loads and carry the plate back onto the drain. (2) lpk1 from 2.5 to 4.4 nH: 7.46 dB at ss_hot in the
+  sign-off run, but M3b's margin under the tone at ss_cold fell to 0.147 V (row sum_margin). (3) Each
+  inductor moved alone at ss_hot (bench lp) and ss_cold (bench blk_sum): lpk1 at 5.0 and 5.6 nH gave
+  7.42 and 7.25 dB with 0.138 and 0.129 V of margin, lpk5 at 3.6 and 3.2 nH with lpk1 at 4.4 nH gave
+  7.50 and 7.53 dB, lpk2 at 2.4 nH gave 7.36 dB, and scaling lpk2 with lpk1 (hg rerun on a copy of the
+  netlist) lowered HG S11 at ff_cold to -8.4 dB. The inductor runs are `signoff sim` of lp and blk_sum
+  on copies of the project with top/peak_null.spice changed, on the extracted core.
+- Status: lpk1 is 3.75 nH and lpk5 3.2 nH, which keeps sum_margin at 0.155 V and gives 7.38 dB at
+  ss_hot. LP S21 stays under 8 dB at ss_hot and is listed in `signoff/pending`.
 
 ## d1 capacitance of the extracted core
 - Seen: c_d1 (bench core of `signoff/lna_core.toml`) reads 105.6 fF at ss_hot against its 86 fF.
 - Cause: with every extracted capacitor taken out of the netlist the core still reads 77.2 fF, 5 fF over
-  the schematic's devices, because the extracted transistors are simulated finger by finger. With
-  only d1's own capacitors taken out it reads 94.9 fF: C3a's Metal5 plate and the gate wiring on g3a
-  reach d1 through C3a.
+  the schematic's devices, because the extracted transistors are simulated finger by finger. With only
+  d1's own capacitors taken out it reads 94.9 fF: C3a's Metal5 plate and the gate wiring on g3a reach d1
+  through C3a.
 - Status: open, listed in `signoff/pending` with the attempts.
