@@ -99,7 +99,8 @@ lp benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make p
 are the limits.
 
 The crossings that the ranges allow (passives opposite to the MOS corner, hot and cold, and fast and
-hot at 1.08 V) are in `doc/crossings.md`, from `make crossings`. The gain and noise budget at tt is in
+hot at 1.08 V) are in `doc/crossings.md`, from `make crossings`. On the extracted core HG and LP S21 miss at
+ss_hot_rlow (11.49 and 6.99 dB) and at ff_hot_lowv (11.83 and 7.91 dB). The gain and noise budget at tt is in
 `doc/budget.md`, from `make budget`.
 
 ### Blanking after power-up and mode change

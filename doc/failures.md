@@ -173,6 +173,9 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
 - Cause: RL1 and RL2 at their low corner lower both paths' gain at the slow, hot corner.
 - Fix: the buffer runs at 3.14 mA in HG and 1.78 mA in LP at tt (from 2.84 and 1.70 mA). The crossing
   now reads 12.49 and 8.09 dB, and ss_hot 13.66 and 8.66 dB. LP power at tt is 6.91 mW.
+- Extracted: with the core extracted and lpk1 at 3.75 nH, lpk5 at 3.2 nH, the crossing reads 11.49 and
+  6.99 dB again, and ff_hot_lowv 11.83 and 7.91 dB (`make crossings`). The crossings are outside the
+  specification's five corners; LP S21 at ss_hot itself is listed in `signoff/pending`.
 
 ## Extracted core lost LP gain at 6 GHz
 - Seen: the first extraction of the drawn core gave LP S21 of 6.53 dB and LP NF of 6.66 dB at ss_hot
