@@ -11,39 +11,15 @@ draw_cg
 draw_sum
 
 # HELPERS
-proc core_rect {layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
+# A piece of two metals with the via array between them
 proc core_joined {lower upper cut x0 y0 x1 y1} {
-    core_rect $lower $x0 $y0 $x1 $y1
-    core_rect $upper $x0 $y0 $x1 $y1
-    core_rect $cut [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-}
-proc core_place {cell name x y} {
-    set inst [getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
-    select cell $inst
-    identify $name
-    select clear
-}
-# A port is labelled on a piece of its own metal in the top cell.
-proc core_port {name layer x0 y0 x1 y1} {
-    core_rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
+    draw::rect $lower $x0 $y0 $x1 $y1
+    draw::rect $upper $x0 $y0 $x1 $y1
+    draw::rect $cut [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
 # CELL
-if {[cellname list exists lna_core] == 0} {
-    cellname create lna_core
-}
-load lna_core
-box values -1000um -1000um 1000um 1000um
-select area
-delete
-select clear
+draw::open lna_core
 
 # FLOOR PLAN
 # The trim row runs along the bottom, its pins on the left edge with the
@@ -56,51 +32,51 @@ set xsum 102.7               ;# 2 um gap after lna_cg (31.5 wide), as the two ce
 set right 162.2              ;# end of lna_sum (59.5 wide)
 set top [expr {$ystage + 83.2}]
 
-core_place lna_trim XTRIM 0 0
-core_place lna_cs XCS 0 $ystage
-core_place lna_cg XCG $xcg $ystage
-core_place lna_sum XSUM $xsum $ystage
+draw::place lna_trim XTRIM 0 0
+draw::place lna_cs XCS 0 $ystage
+draw::place lna_cg XCG $xcg $ystage
+draw::place lna_sum XSUM $xsum $ystage
 
 # D2
 # The cancelling stage's Metal4 bus steps up to TopMetal1 in the gap and
 # rises there to lna_cg's strap onto Cb's top plate. One more TopMetal1 piece
 # joins Cb to the C3 top plates.
 set y0 $ystage
-core_rect m4 66.2 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 6.85}]
+draw::rect m4 66.2 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 6.85}]
 core_joined m4 m5 via4 66.6 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 6.85}]
-core_rect via5 66.95 [expr {$y0 + 4.7}] 68.25 [expr {$y0 + 6.5}]
-core_rect m6 66.6 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 24.4}]
-core_rect m6 66.6 [expr {$y0 + 22.4}] $xcg [expr {$y0 + 24.4}]
-core_rect m6 [expr {$xsum - 2.0}] [expr {$y0 + 26.0}] $xsum [expr {$y0 + 28.0}]
+draw::rect via5 66.95 [expr {$y0 + 4.7}] 68.25 [expr {$y0 + 6.5}]
+draw::rect m6 66.6 [expr {$y0 + 4.35}] 68.6 [expr {$y0 + 24.4}]
+draw::rect m6 66.6 [expr {$y0 + 22.4}] $xcg [expr {$y0 + 24.4}]
+draw::rect m6 [expr {$xsum - 2.0}] [expr {$y0 + 26.0}] $xsum [expr {$y0 + 28.0}]
 
 # X
 # One Metal5 jog joins Cd's bottom plate to M1's source strap.
-core_rect m5 66.2 [expr {$y0 + 39.0}] $xcg [expr {$y0 + 47.8}]
+draw::rect m5 66.2 [expr {$y0 + 39.0}] $xcg [expr {$y0 + 47.8}]
 
 # D1
-core_rect m6 [expr {$xsum - 2.0}] [expr {$y0 + 49.2}] $xsum [expr {$y0 + 51.2}]
+draw::rect m6 [expr {$xsum - 2.0}] [expr {$y0 + 49.2}] $xsum [expr {$y0 + 51.2}]
 
 # RAILS
 # The stage rails meet in the gaps; the trim's rails reach them through two
 # Metal4 risers right of the summing stage.
-core_rect m3 66.2 $y0 $xcg [expr {$y0 + 2.0}]
-core_rect m3 66.2 [expr {$y0 + 81.2}] $xcg [expr {$y0 + 82.0}]
-core_rect m3 [expr {$xsum - 2.0}] $y0 $xsum [expr {$y0 + 2.4}]
-core_rect m3 [expr {$xsum - 2.0}] [expr {$y0 + 79.6}] $xsum [expr {$y0 + 82.0}]
+draw::rect m3 66.2 $y0 $xcg [expr {$y0 + 2.0}]
+draw::rect m3 66.2 [expr {$y0 + 81.2}] $xcg [expr {$y0 + 82.0}]
+draw::rect m3 [expr {$xsum - 2.0}] $y0 $xsum [expr {$y0 + 2.4}]
+draw::rect m3 [expr {$xsum - 2.0}] [expr {$y0 + 79.6}] $xsum [expr {$y0 + 82.0}]
 
 set xvss 163.2
 set xvdd 166.2
-core_rect m3 97.5 0 [expr {$xvss + 2.0}] 1.2
+draw::rect m3 97.5 0 [expr {$xvss + 2.0}] 1.2
 core_joined m3 m4 via3 $xvss 0 [expr {$xvss + 2.0}] 1.2
-core_rect m4 $xvss 0 [expr {$xvss + 2.0}] [expr {$y0 + 2.4}]
+draw::rect m4 $xvss 0 [expr {$xvss + 2.0}] [expr {$y0 + 2.4}]
 core_joined m3 m4 via3 $xvss $y0 [expr {$xvss + 2.0}] [expr {$y0 + 2.4}]
-core_rect m3 $right $y0 $xvss [expr {$y0 + 2.4}]
+draw::rect m3 $right $y0 $xvss [expr {$y0 + 2.4}]
 
-core_rect m3 97.5 14.0 [expr {$xvdd + 2.0}] 15.2
+draw::rect m3 97.5 14.0 [expr {$xvdd + 2.0}] 15.2
 core_joined m3 m4 via3 $xvdd 14.0 [expr {$xvdd + 2.0}] 15.2
-core_rect m4 $xvdd 14.0 [expr {$xvdd + 2.0}] [expr {$y0 + 82.0}]
+draw::rect m4 $xvdd 14.0 [expr {$xvdd + 2.0}] [expr {$y0 + 82.0}]
 core_joined m3 m4 via3 $xvdd [expr {$y0 + 79.6}] [expr {$xvdd + 2.0}] [expr {$y0 + 82.0}]
-core_rect m3 $right [expr {$y0 + 79.6}] $xvdd [expr {$y0 + 82.0}]
+draw::rect m3 $right [expr {$y0 + 79.6}] $xvdd [expr {$y0 + 82.0}]
 
 # MODEB
 # Both mode switches take modeb: from the cancelling stage's pin on the left
@@ -108,34 +84,34 @@ core_rect m3 $right [expr {$y0 + 79.6}] $xvdd [expr {$y0 + 82.0}]
 set xmode -2.0
 set ymode [expr {$top + 1.0}]
 set xgate [expr {$xcg + 19.0}]
-core_rect m4 $xmode [expr {$y0 + 4.2}] 0.7 [expr {$y0 + 4.6}]
-core_rect m4 $xmode [expr {$y0 + 4.2}] [expr {$xmode + 0.4}] [expr {$ymode + 0.4}]
-core_rect m4 $xmode $ymode [expr {$xgate + 1.0}] [expr {$ymode + 0.4}]
-core_rect m4 $xgate [expr {$y0 + 81.0}] [expr {$xgate + 1.0}] [expr {$ymode + 0.4}]
+draw::rect m4 $xmode [expr {$y0 + 4.2}] 0.7 [expr {$y0 + 4.6}]
+draw::rect m4 $xmode [expr {$y0 + 4.2}] [expr {$xmode + 0.4}] [expr {$ymode + 0.4}]
+draw::rect m4 $xmode $ymode [expr {$xgate + 1.0}] [expr {$ymode + 0.4}]
+draw::rect m4 $xgate [expr {$y0 + 81.0}] [expr {$xgate + 1.0}] [expr {$ymode + 0.4}]
 
 # PROBE
 # The drain of the trim's centre unit (column 18) is named, so that the trim
 # benches read the drop across that unit and its switch on the extracted core.
-core_rect m2 59.21 8.1 59.41 9.4
+draw::rect m2 59.21 8.1 59.41 9.4
 label drain18 c m2
 
 # PORTS
-core_port x m5 66.2 [expr {$y0 + 40.0}] $xcg [expr {$y0 + 42.0}]
-core_port ld1 m4 [expr {$xcg + 25.5}] [expr {$y0 + 81.0}] [expr {$xcg + 26.5}] [expr {$y0 + 82.0}]
-core_port ld2 m3 0 [expr {$y0 + 8.6}] 1.0 [expr {$y0 + 10.6}]
-core_port vb1 m4 [expr {$xcg + 10.4}] [expr {$y0 + 81.0}] [expr {$xcg + 11.2}] [expr {$y0 + 82.0}]
-core_port vb2 m4 0 [expr {$y0 + 76.3}] 1.0 [expr {$y0 + 76.7}]
-core_port d2r m4 0 [expr {$y0 + 79.5}] 1.0 [expr {$y0 + 79.9}]
-core_port modeb m4 $xmode [expr {$y0 + 4.2}] [expr {$xmode + 0.4}] [expr {$y0 + 4.6}]
-core_port sum m4 [expr {$xsum + 58.0}] [expr {$y0 + 81.0}] [expr {$xsum + 58.6}] [expr {$y0 + 82.0}]
-core_port vb3 m4 [expr {$xsum + 40.9}] [expr {$y0 + 81.0}] [expr {$xsum + 41.7}] [expr {$y0 + 82.0}]
-core_port vbpt m3 0 8.805 0.3 9.105
-core_port code0 m3 0 5.55 0.3 5.85
-core_port code1 m3 0 6.15 0.3 6.45
-core_port code2 m3 0 6.75 0.3 7.05
-core_port itrim m3 0 3.3 0.3 3.6
-core_port vdd m3 0 [expr {$y0 + 81.2}] 2.0 [expr {$y0 + 83.2}]
-core_port vss m3 0 $y0 2.0 [expr {$y0 + 2.0}]
+draw::pin x m5 66.2 [expr {$y0 + 40.0}] $xcg [expr {$y0 + 42.0}]
+draw::pin ld1 m4 [expr {$xcg + 25.5}] [expr {$y0 + 81.0}] [expr {$xcg + 26.5}] [expr {$y0 + 82.0}]
+draw::pin ld2 m3 0 [expr {$y0 + 8.6}] 1.0 [expr {$y0 + 10.6}]
+draw::pin vb1 m4 [expr {$xcg + 10.4}] [expr {$y0 + 81.0}] [expr {$xcg + 11.2}] [expr {$y0 + 82.0}]
+draw::pin vb2 m4 0 [expr {$y0 + 76.3}] 1.0 [expr {$y0 + 76.7}]
+draw::pin d2r m4 0 [expr {$y0 + 79.5}] 1.0 [expr {$y0 + 79.9}]
+draw::pin modeb m4 $xmode [expr {$y0 + 4.2}] [expr {$xmode + 0.4}] [expr {$y0 + 4.6}]
+draw::pin sum m4 [expr {$xsum + 58.0}] [expr {$y0 + 81.0}] [expr {$xsum + 58.6}] [expr {$y0 + 82.0}]
+draw::pin vb3 m4 [expr {$xsum + 40.9}] [expr {$y0 + 81.0}] [expr {$xsum + 41.7}] [expr {$y0 + 82.0}]
+draw::pin vbpt m3 0 8.805 0.3 9.105
+draw::pin code0 m3 0 5.55 0.3 5.85
+draw::pin code1 m3 0 6.15 0.3 6.45
+draw::pin code2 m3 0 6.75 0.3 7.05
+draw::pin itrim m3 0 3.3 0.3 3.6
+draw::pin vdd m3 0 [expr {$y0 + 81.2}] 2.0 [expr {$y0 + 83.2}]
+draw::pin vss m3 0 $y0 2.0 [expr {$y0 + 2.0}]
 
 # SAVE
 select clear
