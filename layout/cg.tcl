@@ -41,18 +41,8 @@ proc draw_cg {} {
     set load_b [draw::device rppd w 2 l 0.503 bar 0]
 
     # RAILS
-    draw::rect m3 0 0 $right $rail                          ;# vss
-    draw::rect m3 0 [expr {$top - $rail}] $right $top       ;# vdd
-
-    # The substrate tie runs under the whole vss rail.
-    draw::rect psd 0.8 0.9 [expr {$right - 0.8}] 1.5
-    draw::rect psc 0.9 1.0 [expr {$right - 0.9}] 1.4
-    draw::rect m1 0.85 0.95 [expr {$right - 0.85}] 1.45
-    draw::rect m2 0.5 0.8 [expr {$right - 0.5}] 1.6
-    for {set x 1.0} {$x < $right - 0.9} {set x [expr {$x + 1.0}]} {
-        draw::cut via1 $x 1.2
-        draw::cut via2 [expr {$x + 0.5}] 1.2
-    }
+    # with the substrate tie under the whole vss rail
+    draw::rails $right $top $rail
 
     # BOOST CAPACITOR
     # Cb is turned over: its top plate takes d2 and its Metal5 plate g1, so

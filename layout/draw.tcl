@@ -66,6 +66,21 @@ proc draw::stack {lowest highest x0 y0 x1 y1} {
     }
 }
 
+# Metal3 rails along the bottom (vss) and the top (vdd) of a stage, the
+# substrate tie strapped under the vss rail
+proc draw::rails {right top rail} {
+    draw::rect m3 0 0 $right $rail
+    draw::rect m3 0 [expr {$top - $rail}] $right $top
+    draw::rect psd 0.8 0.9 [expr {$right - 0.8}] 1.5
+    draw::rect psc 0.9 1.0 [expr {$right - 0.9}] 1.4
+    draw::rect m1 0.85 0.95 [expr {$right - 0.85}] 1.45
+    draw::rect m2 0.5 0.8 [expr {$right - 0.5}] 1.6
+    for {set x 1.0} {$x < $right - 0.9} {set x [expr {$x + 1.0}]} {
+        draw::cut via1 $x 1.2
+        draw::cut via2 [expr {$x + 0.5}] 1.2
+    }
+}
+
 # The cell is created in memory first, so that load never reads a stale .mag.
 proc draw::open {cell} {
     if {[cellname list exists $cell] == 0} {

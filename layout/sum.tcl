@@ -41,18 +41,8 @@ proc draw_sum {} {
     set bias_high [draw::device rppd w 0.5 l 19.2 bar 0]
 
     # RAILS
-    draw::rect m3 0 0 $right $rail                          ;# vss
-    draw::rect m3 0 [expr {$top - $rail}] $right $top       ;# vdd
-
-    # The substrate tie runs under the whole vss rail.
-    draw::rect psd 0.8 0.9 [expr {$right - 0.8}] 1.5
-    draw::rect psc 0.9 1.0 [expr {$right - 0.9}] 1.4
-    draw::rect m1 0.85 0.95 [expr {$right - 0.85}] 1.45
-    draw::rect m2 0.5 0.8 [expr {$right - 0.5}] 1.6
-    for {set x 1.0} {$x < $right - 0.9} {set x [expr {$x + 1.0}]} {
-        draw::cut via1 $x 1.2
-        draw::cut via2 [expr {$x + 0.5}] 1.2
-    }
+    # with the substrate tie under the whole vss rail
+    draw::rails $right $top $rail
 
     # C3 BLOCK
     # A 2x2 block at the bottom left, turned over so that the Metal5 plates
