@@ -125,8 +125,8 @@ further; no run at tt prints them.
 ## Layout
 
 The core, lna_core, is drawn by `layout/lna_core.tcl`, which places the four cells that
-`layout/trim.tcl`, `layout/cs.tcl`, `layout/cg.tcl` and `layout/sum.tcl` draw from the kit's devices,
-and wires them by hand. `make layout` runs the script in Magic and adds EXTBlock over the rppd bodies
+`layout/trim.tcl`, `layout/cs.tcl`, `layout/cg.tcl` and `layout/sum.tcl` draw from the kit's devices
+(with the drawing steps they share in `layout/draw.tcl`), and wires them by hand. `make layout` runs the script in Magic and adds EXTBlock over the rppd bodies
 with KLayout, giving `build/layout/lna_core.gds`; no GDS is committed. The core is 170.2 x 101.8 um.
 
 ![lna_core layout](doc/lna_core.png)
