@@ -87,14 +87,7 @@ proc draw_cg {} {
     set xr [expr {$xm1 + 3.21}]
     draw::rect m3 $xl [expr {$ym1 + 0.7}] $xr [expr {$ym1 + 2.7}]
     draw::rect m3 $xl [expr {$ym1 + 3.2}] $xr [expr {$yrla + 1.1}]
-    for {set k 0} {$k <= 5} {incr k} {
-        set xs [expr {$xm1 + 0.41 + 0.51 * $k}]
-        if {$k % 2} {
-            draw::rect via2 $xs [expr {$ym1 + 0.8}] [expr {$xs + 0.2}] [expr {$ym1 + 2.6}]
-        } else {
-            draw::rect via2 $xs [expr {$ym1 + 3.3}] [expr {$xs + 0.2}] [expr {$ym1 + 5.4}]
-        }
-    }
+    draw::strip_vias $xm1 $ym1 5 {0.8 2.6} {3.3 5.4}
 
     # x to the left edge on Metal5
     lassign $xband y0 y1
@@ -127,14 +120,7 @@ proc draw_cg {} {
     set xhead [expr {$xrl + 2.49}]
     draw::rect m3 [expr {$xsw + 0.36}] [expr {$ysw + 0.8}] $xhead [expr {$ysw + 2.7}]
     draw::rect m3 [expr {$xsw + 0.36}] [expr {$ysw + 3.0}] $xhead [expr {$ysw + 5.4}]
-    for {set k 0} {$k <= 16} {incr k} {
-        set xs [expr {$xsw + 0.41 + 0.51 * $k}]
-        if {$k % 2} {
-            draw::rect via2 $xs [expr {$ysw + 3.3}] [expr {$xs + 0.2}] [expr {$ysw + 5.3}]
-        } else {
-            draw::rect via2 $xs [expr {$ysw + 0.9}] [expr {$xs + 0.2}] [expr {$ysw + 2.6}]
-        }
-    }
+    draw::strip_vias $xsw $ysw 16 {3.3 5.3} {0.9 2.6}
     draw::rect via2 [expr {$xrl + 0.7}] [expr {$yrla + 2.3}] [expr {$xrl + 2.42}] [expr {$yrla + 3.1}]
     draw::rect via2 [expr {$xrl + 0.7}] [expr {$yrlb + 1.63}] [expr {$xrl + 2.42}] [expr {$yrlb + 1.83}]
 

@@ -205,14 +205,7 @@ proc draw_cs {} {
     draw::rect via2 [expr {$xload - 4.8}] [expr {$yload_b + 1.065}] [expr {$xload + 4.8}] [expr {$yload_b + 1.265}]
     draw::rect via3 1.4 6.6 [expr {$xload + 4.2}] 8.0
     draw::rect via3 1.4 8.8 [expr {$xload + 4.8}] 10.4
-    for {set k 0} {$k <= 16} {incr k} {
-        set xs [expr {$xswitch - 4.08 + 0.51 * $k}]
-        if {$k % 2} {
-            draw::rect via2 [expr {$xs - 0.1}] 6.6 [expr {$xs + 0.1}] 8.0
-        } else {
-            draw::rect via2 [expr {$xs - 0.1}] 8.8 [expr {$xs + 0.1}] 10.4
-        }
-    }
+    draw::strip_vias [expr {$xswitch - 4.59}] 0 16 {6.6 8.0} {8.8 10.4}    ;# Msw is placed by its centre
 
     # Msw gate to the modeb riser in the left column
     draw::rect m1 1.3 4.25 1.6 [expr {$yswitch - 2.64}]

@@ -37,6 +37,16 @@ proc draw::place_corner {def name x y} {
     draw::place $def $name [expr {$x - $left}] [expr {$y - $bottom}]
 }
 
+# Via2 on each source and drain strip of a MOS of nf fingers whose box starts
+# at x: odd strips on one band, even strips on the other (offsets from y)
+proc draw::strip_vias {x y nf odd even} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + 0.41 + 0.51 * $k}]
+        lassign [expr {$k % 2 ? "$odd" : "$even"}] low high
+        draw::rect via2 $xs [expr {$y + $low}] [expr {$xs + 0.2}] [expr {$y + $high}]
+    }
+}
+
 # A port label on metal already drawn
 proc draw::port_label {name layer x0 y0 x1 y1} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]

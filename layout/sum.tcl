@@ -92,16 +92,8 @@ proc draw_sum {} {
     draw::place_corner $follower_high M3a $xm $yhigh
     set xl [expr {$xm + 0.36}]
     set xr [expr {$xm + 8.82}]
-    for {set k 0} {$k <= 16} {incr k} {
-        set xs [expr {$xm + 0.41 + 0.51 * $k}]
-        if {$k % 2} {
-            draw::rect via2 $xs [expr {$ylow + 3.3}] [expr {$xs + 0.2}] [expr {$ylow + 5.35}]
-            draw::rect via2 $xs [expr {$yhigh + 0.8}] [expr {$xs + 0.2}] [expr {$yhigh + 2.6}]
-        } else {
-            draw::rect via2 $xs [expr {$ylow + 0.8}] [expr {$xs + 0.2}] [expr {$ylow + 2.6}]
-            draw::rect via2 $xs [expr {$yhigh + 3.3}] [expr {$xs + 0.2}] [expr {$yhigh + 5.35}]
-        }
-    }
+    draw::strip_vias $xm $ylow 16 {3.3 5.35} {0.8 2.6}
+    draw::strip_vias $xm $yhigh 16 {0.8 2.6} {3.3 5.35}
     draw::rect m3 $xl 0 $xr [expr {$ylow + 2.7}]                                  ;# vss
     draw::rect m3 $xl [expr {$ylow + 3.2}] [expr {$right - 0.7}] [expr {$yhigh + 2.7}] ;# sum
     draw::rect m3 $xl [expr {$yhigh + 3.2}] $xr $top                              ;# vdd
