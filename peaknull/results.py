@@ -35,10 +35,12 @@ def main(argv=None):
         found = list(rows(report))
     except (OSError, ValueError, KeyError) as problem:
         sys.exit(f"results: {problem}")
-    notes = " ".join(report["checks"]["spec"].get("notes", []))
     # The buffer and bias cells stay schematic; the column names what the core was.
-    core_schematic = re.search(r"lna_core[\w, ]*: simulated from the SPICE netlist", notes)
-    source = "schematic" if core_schematic else "extracted"
+    schematic = set()
+    for note in report["checks"]["spec"].get("notes", []):
+        if match := re.match(r"([\w, ]+): simulated from the SPICE netlist", note):
+            schematic.update(cell.strip() for cell in match[1].split(","))
+    source = "schematic" if "lna_core" in schematic else "extracted"
     print("| row | worst figure | limit | at | source | verdict |")
     print("|---|---|---|---|---|---|")
     for name, value, limit, corner, status in found:
