@@ -167,13 +167,15 @@ carried before the core was drawn.
 `make rules` measures two of the kit's rules on the built core with our own KLayout script
 (`peaknull/rules.py`): LU.b, where every part of an N+ area outside a well must lie within 20 um of a
 substrate tie, and the wide-metal spacings (M1.e, M2.e to M5.e, M1.f to M5.f, TM2.bR). It prints each
-rule's count of violations and worst figure. On the core every count is 0; LU.b's worst point is
+rule's count of violations and worst figure. On the core (`make rules` on the built layout) every
+count is 0; LU.b's worst point is
 4.86 um from a tie, and M5.f's worst space is 0.600 um, at its limit.
 
 Two faults are planted in a copy by the sign-off. `tests/faults/no_m2_tie.patch` leaves out the
 substrate tie beside M2, which the kit's DRC (LU.b, 15 areas) and `make rules` (LU.b, 17 areas, worst
-31.24 um) both catch. `tests/faults/boost_from_d1.patch` takes Cb from d1 in the layout and the
-schematic together, which s11_hg catches.
+31.24 um) both catch, run on a copy with the patch applied. `tests/faults/boost_from_d1.patch`
+takes Cb from d1 in the layout and the schematic together, which s11_hg catches on the extracted core
+(-2.59 dB at ff_cold, its best corner, in the faults check of `signoff run signoff/peak_null.toml`).
 
 ## Ports
 

@@ -200,7 +200,8 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
 
 ## d1 capacitance of the extracted core
 - Seen: c_d1 (bench core of `signoff/lna_core.toml`) reads 105.6 fF at ss_hot against its 86 fF.
-- Cause: with every extracted capacitor taken out of the netlist the core still reads 77.2 fF, 5 fF over
+- Cause: with every extracted capacitor taken out of the netlist (the core deck of that run at ss_hot,
+  rerun by ngspice on an edited copy of its extracted netlist) the core still reads 77.2 fF, 5 fF over
   the schematic's devices, because the extracted transistors are simulated finger by finger. With only
   d1's own capacitors taken out it reads 94.9 fF: C3a's Metal5 plate and the gate wiring on g3a reach d1
   through C3a.
