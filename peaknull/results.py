@@ -26,6 +26,16 @@ def rows(report):
             yield f"{stretch[1]} (stretch)", figure(match), match["limit"], match["corner"], "pass" if stretch[2] == "met" else "fail"
 
 
+def source(report):
+    """What the benches simulated of the core, "schematic" or "extracted"."""
+    # The buffer and bias cells stay schematic; the column names what the core was.
+    schematic = set()
+    for note in report["checks"]["spec"].get("notes", []):
+        if match := re.match(r"([\w, ]+): simulated from the SPICE netlist", note):
+            schematic.update(cell.strip() for cell in match[1].split(","))
+    return "schematic" if "lna_core" in schematic else "extracted"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -35,16 +45,11 @@ def main(argv=None):
         found = list(rows(report))
     except (OSError, ValueError, KeyError) as problem:
         sys.exit(f"results: {problem}")
-    # The buffer and bias cells stay schematic; the column names what the core was.
-    schematic = set()
-    for note in report["checks"]["spec"].get("notes", []):
-        if match := re.match(r"([\w, ]+): simulated from the SPICE netlist", note):
-            schematic.update(cell.strip() for cell in match[1].split(","))
-    source = "schematic" if "lna_core" in schematic else "extracted"
+    core = source(report)
     print("| row | worst figure | limit | at | source | verdict |")
     print("|---|---|---|---|---|---|")
     for name, value, limit, corner, status in found:
-        shown = source if limit else ""
+        shown = core if limit else ""
         print(f"| {name} | {value} | {limit} | {corner} | {shown} | {'met' if status == 'pass' else 'unmet'} |")
 
 
