@@ -10,6 +10,7 @@ BENCHES := hg lp tran iip3 trim pins_open replicas budget budget_lp blk_cg blk_c
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
+RUN ?= build/signoff/peak_null
 
 .PHONY: all venv netlists layout picture rules test signoff tt corners crossings peaking budget plots clean
 
@@ -96,9 +97,9 @@ budget: venv netlists layout
 	$(PYTHON) -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 
-# Run after make signoff, whose hg and lp folders it reads.
+# Reads a finished sign-off run, the one of make signoff unless RUN names another folder.
 plots: venv
-	$(PYTHON) -m peaknull.plots build/signoff/peak_null/spec/hg/tt build/signoff/peak_null/spec/lp/tt
+	$(PYTHON) -m peaknull.plots $(RUN)
 
 clean:
 	rm -rf build
