@@ -12,7 +12,7 @@ CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 RUN ?= build/signoff/peak_null
 
-.PHONY: all venv netlists layout picture rules test signoff tt corners crossings peaking budget plots clean
+.PHONY: all venv netlists layout picture rules test signoff tt corners crossings peaking budget plots datasheet-tables clean
 
 all: venv netlists
 
@@ -97,9 +97,12 @@ budget: venv netlists layout
 	$(PYTHON) -m peaknull.budget_doc build/signoff/peak_null.sim.budget/spec/budget/tt/command.log \
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 
-# Reads a finished sign-off run, the one of make signoff unless RUN names another folder.
+# Both read a finished sign-off run, the one of make signoff unless RUN names another folder.
 plots: venv
 	$(PYTHON) -m peaknull.plots $(RUN)
+
+datasheet-tables: venv
+	$(PYTHON) -m peaknull.datasheet $(RUN)
 
 clean:
 	rm -rf build

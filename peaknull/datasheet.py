@@ -1,0 +1,82 @@
+"""Types out the datasheet's tables from a sign-off run: spec rows, noise figure around trim, supply power."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import results, runs, trim
+
+NAMES = {"hg": "HG", "lp": "LP"}
+
+
+def spec_table(report):
+    core = results.source(report)
+    lines = ["| row | limit | worst figure | corner | source | verdict |", "|---|---|---|---|---|---|"]
+    try:
+        found = list(results.rows(report))
+    except (KeyError, TypeError, ValueError) as problem:
+        raise ValueError(f"report: a spec row cannot be read ({problem!r})") from problem
+    if not found:
+        raise ValueError("report: no spec rows")
+    for name, value, limit, corner, status in found:
+        shown = core if limit else ""
+        lines.append(f"| {name} | {limit} | {value} | {corner} | {shown} | {'met' if status == 'pass' else 'unmet'} |")
+    return lines
+
+
+def noise_row(path):
+    """Reported code and the three noise figures of one hg or lp command.log."""
+    values = runs.log_values(path)
+    return {
+        "code": runs.reported_code(values, path),
+        "untrimmed": runs.number(values, "nf_untrimmed_max_db", path),
+        "trimmed": runs.number(values, "nf_max_db", path),
+        "at_test": runs.number(values, "nf_4g_db", path),
+    }
+
+
+def noise_table(run):
+    lines = [f"| mode | corner | code | worst NF before trim (code {trim.UNTRIMMED_CODE}) "
+             "| worst NF after trim | NF after trim at 4 GHz |",
+             "|---|---|---|---|---|---|"]
+    for mode in runs.MODES:
+        for corner in runs.CORNERS:
+            row = noise_row(runs.folder(run, mode, corner) / "command.log")
+            lines.append(f"| {NAMES[mode]} | {corner} | {row['code']} | {row['untrimmed']:.3f} dB "
+                         f"| {row['trimmed']:.3f} dB | {row['at_test']:.3f} dB |")
+    return lines
+
+
+def power_table(run):
+    path = runs.folder(run, "tran", "tt") / "run.log"
+    values = runs.log_values(path)
+    lines = ["| mode | supply power at tt |", "|---|---|"]
+    for mode in runs.MODES:
+        lines.append(f"| {NAMES[mode]} | {runs.number(values, f'power_{mode}_mw', path):.3f} mW |")
+    return lines
+
+
+def tables(run):
+    """The three tables as markdown text, each under a heading."""
+    parts = [
+        ("Specification rows", spec_table(runs.report(run))),
+        ("Noise figure before and after trim", noise_table(run)),
+        ("Supply power", power_table(run)),
+    ]
+    return "\n\n".join(f"### {heading}\n\n" + "\n".join(lines) for heading, lines in parts) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, nargs="?", default=Path("build/signoff/peak_null"),
+                        help="folder of a finished sign-off run")
+    arguments = parser.parse_args(argv)
+    try:
+        text = tables(arguments.run)
+    except ValueError as problem:
+        sys.exit(f"datasheet: {problem}")
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()

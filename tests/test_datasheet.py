@@ -1,0 +1,65 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from peaknull import datasheet, runs
+
+CASE = Path(__file__).resolve().parent / "cases" / "signoff_run"
+
+
+@pytest.fixture
+def run(tmp_path):
+    """The case run with its hg command.log copied to every corner of both modes."""
+    folder = tmp_path / "peak_null"
+    shutil.copytree(CASE, folder)
+    log = CASE / "spec" / "hg" / "tt" / "command.log"
+    for mode in runs.MODES:
+        for corner in runs.CORNERS:
+            (folder / "spec" / mode / corner).mkdir(parents=True, exist_ok=True)
+            shutil.copy(log, folder / "spec" / mode / corner / "command.log")
+    return folder
+
+
+def test_noise_row_known_answer():
+    row = datasheet.noise_row(CASE / "spec" / "hg" / "tt" / "command.log")
+    assert row == {"code": 6, "untrimmed": 4.5, "trimmed": 4.1, "at_test": 3.3}
+
+
+def test_tables_known_answer(run, capsys):
+    datasheet.main([str(run)])
+    text = capsys.readouterr().out
+    assert "| s21_hg | at least 12 | 12.5 dB | ss_hot | extracted | met |" in text
+    assert "| s21_lp | at least 8 | 7.5 dB | ss_hot | extracted | unmet |" in text
+    assert "| model_nf |  | not measured |  |  | unmet |" in text
+    assert "| nf_4g (stretch) | at most 4 | 3.3 dB | tt | extracted | met |" in text
+    assert "| HG | tt | 6 | 4.500 dB | 4.100 dB | 3.300 dB |" in text
+    assert "| LP | ff_hot | 6 | 4.500 dB | 4.100 dB | 3.300 dB |" in text
+    assert "| HG | 12.500 mW |" in text and "| LP | 6.400 mW |" in text
+
+
+def test_schematic_core_named(run):
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["notes"][0] = "lna_core, lna_buf: simulated from the SPICE netlist"
+    assert "| s21_hg | at least 12 | 12.5 dB | ss_hot | schematic | met |" in datasheet.spec_table(report)
+
+
+def test_missing_corner_fails(run):
+    shutil.rmtree(run / "spec" / "lp" / "ss_cold")
+    with pytest.raises(SystemExit, match="lp at ss_cold"):
+        datasheet.main([str(run)])
+
+
+def test_garbled_log_fails(run):
+    log = run / "spec" / "hg" / "ff_cold" / "command.log"
+    log.write_text(log.read_text().replace("nf_max_db = 4.100", "nf_max_db = n/a"))
+    with pytest.raises(SystemExit, match="nf_max_db = n/a"):
+        datasheet.main([str(run)])
+
+
+def test_missing_power_fails(run):
+    path = run / "spec" / "tran" / "tt" / "run.log"
+    path.write_text(path.read_text().replace("power_lp_mw", "power_lp_w"))
+    with pytest.raises(SystemExit, match="power_lp_mw"):
+        datasheet.main([str(run)])
