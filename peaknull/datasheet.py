@@ -10,9 +10,9 @@ NAMES = {"hg": "HG", "lp": "LP"}
 
 
 def spec_table(report):
-    core = results.source(report)
     lines = ["| row | limit | worst figure | corner | source | verdict |", "|---|---|---|---|---|---|"]
     try:
+        core = results.source(report)
         found = list(results.rows(report))
     except (KeyError, TypeError, ValueError) as problem:
         raise ValueError(f"report: a spec row cannot be read ({problem!r})") from problem
