@@ -4,6 +4,7 @@ import numbers
 
 SINGULAR_LIMIT = 1e-12  # relative determinant
 UNTRIMMED_CODE = 4
+ALWAYS_ON = 21                 # units on at every code
 CODES = range(8)
 
 
