@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf, spice, trim
+from . import model, netlist, probes, rf, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "top" / "peak_null.spice"
@@ -21,7 +21,7 @@ CODES = range(8)
 END_CODES = (0, 7)
 
 
-def deck(mode, header, netlist, temp):
+def deck(mode, header, netlist, temp, probes=None):
     """The bench deck: the part between 50-ohm ports, and a control block over all codes.
 
     One netlist serves both .sp and .noise. For .sp the ports carry 50 ohm and the
@@ -70,6 +70,7 @@ def deck(mode, header, netlist, temp):
             f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
             "alterparam zport=50", "alterparam rseries=1m", "alterparam ain=1", "alterparam atest=0",
             "reset",
+            *(probes(code) if probes else []),
             f"sp dec 40 {STABILITY[0]:g} {STABILITY_STOP:g}",
             f"wrdata stability_{code}.txt {' '.join(SPARAMS)}",
             f"sp lin 81 {BAND[0]:g} {BAND[1]:g}",
@@ -130,9 +131,16 @@ def code_figures(folder, code):
     }
 
 
-def summary(per_code):
-    """The bench's figures: the code with |rho| nearest 1, and k and delta over all codes."""
-    picked = trim.pick_balance({code: figures["rho"] for code, figures in per_code.items()})
+def summary(per_code, picked=None):
+    """The bench's figures at ``picked`` (the model's code), and k and delta over all codes.
+
+    The transistor search, the code whose |rho| is nearest 1, is reported beside it as
+    search_code, and stands in for the pick when none is given.
+    """
+    search = trim.pick_balance({code: figures["rho"] for code, figures in per_code.items()})
+    picked = search if picked is None else picked
+    if picked not in per_code:
+        raise ValueError(f"picked code {picked!r} was not simulated")
     chosen = per_code[picked]
     ratio = chosen["rho"]
     return {
@@ -142,6 +150,7 @@ def summary(per_code):
         "nf_untrimmed_max_db": per_code[trim.UNTRIMMED_CODE]["nf_max_db"],
         "nf_4g_db": chosen["nf_4g_db"],
         "code": picked,
+        "search_code": search,
         "rho_mag": abs(ratio),
         "rho_deg": float(np.degrees(np.angle(ratio))),
         "residue": abs(1 - ratio),
@@ -160,27 +169,34 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as problem:
         sys.exit(f"spbench: sign-off environment incomplete: {problem}")
 
     path = folder / f"{arguments.mode}.sp"
-    path.write_text(deck(arguments.mode, header, netlist, temp))
     try:
+        blocks = probes.find(netlist.read([netlist_path, TOP]))
+        (folder / probes.FILE).unlink(missing_ok=True)
+        path.write_text(deck(arguments.mode, header, netlist_path, temp,
+                             probes=lambda code: probes.control_lines(blocks, code)))
         log = spice.run(path, folder, arguments.minutes)
         per_code = {code: code_figures(folder, code) for code in CODES}
-        figures = summary(per_code)
+        params = probes.parameters(blocks, probes.read(folder / probes.FILE), temp)
+        model_rho = model.rho_by_code(params)
+        figures = summary(per_code, trim.pick_balance(model_rho))
         figures.update(spice.log_counts(log))
     except (RuntimeError, ValueError) as problem:
         sys.exit(f"spbench: {problem}")
 
+    for code, ratio in model_rho.items():
+        print(f"model_rho_mag_code{code} = {abs(ratio):.4f}")
     for code, each in per_code.items():
         print(f"rho_mag_code{code} = {abs(each['rho']):.4f}")
         print(f"rho_deg_code{code} = {np.degrees(np.angle(each['rho'])):.2f}")
     for name, value in figures.items():
         digits = 4 if name in ("k_min", "delta_max", "rho_mag", "residue", "balance") else 3
-        print(f"{name} = {value}" if name == "code" or name.startswith("log_") else f"{name} = {value:.{digits}f}")
+        print(f"{name} = {value}" if name.endswith("code") or name.startswith("log_") else f"{name} = {value:.{digits}f}")
 
 
 if __name__ == "__main__":

@@ -124,3 +124,20 @@ def test_end_codes_reported_beside_the_pick():
     assert result["s21_min_db_code7"] == pytest.approx(15.5)
     assert result["nf_max_db_code0"] == pytest.approx(3.6)
     assert result["nf_max_db_code7"] == pytest.approx(2.9)
+
+
+# MODEL'S PICK
+@pytest.mark.parametrize("model_code", [5, 1])
+def test_figures_at_the_model_code_with_the_search_beside(model_code):
+    rhos = [0.70, 0.80, 0.90, 0.97, 1.08, 1.15, 1.20, 1.30]
+    noise = [3.6, 3.5, 3.4, 3.3, 3.2, 3.1, 3.0, 2.9]
+    result = spbench.summary(per_code(rhos, nf=noise), model_code)
+    assert result["code"] == model_code
+    assert result["search_code"] == 3
+    assert result["nf_max_db"] == pytest.approx(noise[model_code])
+    assert result["rho_mag"] == pytest.approx(rhos[model_code])
+
+
+def test_model_code_not_simulated_fails():
+    with pytest.raises(ValueError, match="not simulated"):
+        spbench.summary(per_code([1.0] * 8), 9)

@@ -1,0 +1,98 @@
+"""The model against the transistors at one corner: its pick, noise figure and S21 in both modes."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model, netlist, probes, rf, spbench, spice, trim
+
+MODES = ("hg", "lp")
+GAIN_FREQUENCIES = (2e9, 4e9, 6e9)
+
+
+def transistors(folder, code):
+    """The transistors' S21 (dB) at GAIN_FREQUENCIES and noise figure at 4 GHz, at one code."""
+    band = spice.read_wrdata(folder / f"band_{code}.txt", spbench.SPARAMS)
+    noise = spice.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
+    s21 = rf.db20(band["s_2_1"])
+    nf = rf.noise_figure_db(noise["inoise_spectrum"])
+    return [_at(band["frequency"], s21, f) for f in GAIN_FREQUENCIES], _at(noise["frequency"], nf, model.TEST_FREQUENCY)
+
+
+def compare(params, folder):
+    """Figures of one mode: both picks, and the model against the transistors at the model's code."""
+    model_rho = model.rho_by_code(params)
+    picked = trim.pick_balance(model_rho)
+    search = spbench.summary({code: spbench.code_figures(folder, code) for code in trim.CODES})
+    s21, nf = transistors(folder, picked)
+    predicted = model.sweep(params, GAIN_FREQUENCIES, picked)
+    nf_model = model.noise_figure_db(params, model.TEST_FREQUENCY, picked)
+    steps = np.diff([abs(model_rho[code]) for code in trim.CODES])
+    units = {code: trim.ALWAYS_ON * params.trim_current[code] / params.trim_current[0] for code in trim.CODES}
+    figures = {
+        "model_code": picked,
+        "search_code": search["search_code"],
+        "nf_4g_model_db": nf_model,
+        "nf_4g_transistors_db": nf,
+        "nf_4g_error_db": abs(nf_model - nf),
+        "rho_mag_model": abs(model_rho[picked]),
+        "rho_step_min": float(steps.min()),
+        "gm2_exponent": params.gm_exponent,
+    }
+    for frequency, mine, theirs in zip(GAIN_FREQUENCIES, predicted["s21_db"], s21):
+        tag = f"{frequency / 1e9:.0f}g"
+        figures[f"s21_{tag}_model_db"] = float(mine)
+        figures[f"s21_{tag}_transistors_db"] = theirs
+    for code, value in units.items():
+        figures[f"m2_units_code{code}"] = value
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--minutes", type=float, default=20)
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as problem:
+        sys.exit(f"model: sign-off environment incomplete: {problem}")
+
+    results = {}
+    try:
+        blocks = probes.find(netlist.read([netlist_path, spbench.TOP]))
+        for mode in MODES:
+            # Each mode in a folder of its own, since the decks name their files alike
+            place = folder / mode
+            place.mkdir(exist_ok=True)
+            (place / probes.FILE).unlink(missing_ok=True)
+            path = place / f"{mode}.sp"
+            path.write_text(spbench.deck(mode, header, netlist_path, temp,
+                                         probes=lambda code: probes.control_lines(blocks, code)))
+            spice.run(path, place, arguments.minutes)
+            params = probes.parameters(blocks, probes.read(place / probes.FILE), temp)
+            results[mode] = compare(params, place)
+    except (RuntimeError, ValueError) as problem:
+        sys.exit(f"model: {problem}")
+
+    for mode, figures in results.items():
+        for name, value in figures.items():
+            shown = str(value) if name.endswith("code") else f"{value:.4f}" if name.startswith("rho") else f"{value:.3f}"
+            print(f"{name}_{mode} = {shown}")
+    print(f"nf_4g_error_db = {max(figures['nf_4g_error_db'] for figures in results.values()):.3f}")
+    rising = all(figures["rho_step_min"] > 0 for figures in results.values())
+    print(f"rho_monotonic = {int(rising)}")
+
+
+def _at(frequency, values, point):
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ValueError(f"{point / 1e9:g} GHz is outside the simulated grid")
+    return float(np.interp(point, frequency, values))
+
+
+if __name__ == "__main__":
+    main()
