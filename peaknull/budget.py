@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spbench, spice
+from . import netlist, probes, spbench, spice
 
 FREQUENCIES = (2e9, 4e9, 6e9)
 
@@ -25,9 +25,8 @@ STAGES = (
 )
 NODES = tuple(dict.fromkeys(node for _, low, high in STAGES for node in (low, high)))
 
-# Noise sources, grouped by the block and role that they belong to. The first match wins.
-# The groups need device names, so the budget runs on the schematic (--schematic): the
-# extracted core renumbers its devices.
+# Noise sources of the schematic cells, grouped by block and role; the first match wins. The
+# extracted core renumbers its devices, so they are grouped by the nets that they sit on (ROLES).
 GROUPS = (
     ("source", r"^rsource"),
     ("m1", r"xcg\.xm1\."),
@@ -99,15 +98,43 @@ def terms(path):
     return {name: columns[name] for name in kept}
 
 
-def grouped(density):
-    """Noise factor share of each group: its output power over the source's."""
+# The model's parts of the signal path, by budget group
+ROLES = {"m1": "m1", "m2": "m2", "rl1a": "rl1", "rl1b": "rl1", "sw1": "rl1", "rl2a": "rl2", "rl2b": "rl2",
+         "sw2": "rl2", "rg1": "rg1", "rg2": "m2_bias", "m3a": "sum", "m3b": "sum", "rg3": "sum",
+         "rg3a": "sum", "m5": "buf", "rf": "buf", "rg5": "buf"}
+TRIM_NETS = ("itrim", "vbpt", "code0", "code1", "code2")
+
+
+def device_groups(elements):
+    """{ngspice device name: group} of every kit device in the drawn core and the buffer."""
+    blocks = probes.find(elements)
+    found = {}
+    for role, members in blocks.transistors.items():
+        found.update({member.device: ROLES[role] for member in members})
+    for role, item in blocks.resistors.items():
+        found[item.device] = ROLES[role]
+    # The rest of the core is M2's bias (M2r and its replica load) or the trim
+    for element in elements:
+        if element.cell in netlist.KIT_DEVICES and element.device not in found and ".xcore." in element.path:
+            nets = {net.rsplit(".", 1)[-1] for net in element.nodes}
+            trim = nets & set(TRIM_NETS) or any(net.startswith("xtrim") for net in nets)
+            found[element.device] = "bias" if trim else "m2_bias"
+    return found
+
+
+def grouped(density, groups=None):
+    """Noise factor share of each group: its output power over the source's.
+
+    ``groups`` names the group of a device by its ngspice name; the rest go by GROUPS.
+    """
+    groups = groups or {}
     source = density.pop("onoise_rsource")
     total = density.pop("onoise_spectrum")
     shares = {name: np.zeros_like(source) for name, _ in GROUPS if name != "source"}
     shares["other"] = np.zeros_like(source)
     for device, value in density.items():
         name = device[len("onoise_"):]
-        group = next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
+        group = groups.get(name) or next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
         shares[group] += value**2 / source**2
     return shares, total**2 / source**2
 
@@ -118,13 +145,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temp = float(os.environ["SIGNOFF_TEMP"])
         path = folder / f"budget_{arguments.mode}.sp"
-        path.write_text(deck(arguments.mode, header, netlist, temp))
+        path.write_text(deck(arguments.mode, header, netlist_path, temp))
         spice.run(path, folder, 10)
         gain = spice.read_wrdata(folder / "gain.txt", NODES)
-        shares, factor = grouped(terms(folder / "terms.raw"))
+        groups = device_groups(netlist.read([netlist_path, spbench.TOP]))
+        shares, factor = grouped(terms(folder / "terms.raw"), groups)
     except (KeyError, ValueError, RuntimeError) as problem:
         sys.exit(f"budget: {problem}")
 

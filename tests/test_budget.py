@@ -62,3 +62,13 @@ def test_garbled_raw_fails(tmp_path):
         budget.terms(path)
     with pytest.raises(FileNotFoundError):
         budget.terms(tmp_path / "absent.raw")
+
+
+def test_extracted_devices_grouped_by_their_role(tmp_path):
+    path = tmp_path / "terms.raw"
+    path.write_text(RAW.replace("xdut.xcs.xm2[3]", "xdut.xcore.x47").replace("xdut.xcg.xrl1", "xdut.xcore.x9"))
+    groups = {"n.xdut.xcore.x47.nsg13_lv_nmos": "m1", "n.xdut.xcore.x9.nr1": "rl2"}
+    shares, _ = budget.grouped(budget.terms(path), groups)
+    np.testing.assert_allclose(shares["m1"], [0.25, 1.0])
+    np.testing.assert_allclose(shares["rl2"], [1.0, 0.25])
+    np.testing.assert_allclose(shares["m2"], [0.0, 0.0])
