@@ -22,41 +22,9 @@ END_CODES = (0, 7)
 
 
 def deck(mode, header, netlist, temp):
-    """The bench deck: the part between 50-ohm ports, and a control block over all codes.
-
-    One netlist serves both .sp and .noise. For .sp the ports carry 50 ohm and the
-    series resistors are 1 mohm; for .noise the ports are 1 mohm and the series
-    resistors 50 ohm, the source held at 290 K by dtemp and the load noiseless.
-    """
-    mode_level = 1 if mode == "hg" else 0
+    """The bench deck: the circuit, and a control block over all codes."""
     lines = [
-        f"* peak-null {mode} bench",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{TOP}"',
-        ".param zport=50 rseries=1m ain=1 atest=0 b0=0 b1=0 b2=1",
-        "",
-        "* SUPPLY, REFERENCE, PINS",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 50u",
-        f"vmode nmode 0 {{{mode_level}*vdd}}",
-        "rmode nmode mode 1k",
-        "vc0 nc0 0 {b0*vdd}",
-        "rc0 nc0 code0 1k",
-        "vc1 nc1 0 {b1*vdd}",
-        "rc1 nc1 code1 1k",
-        "vc2 nc2 0 {b2*vdd}",
-        "rc2 nc2 code2 1k",
-        "",
-        "* PART",
-        "xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null",
-        "cpadin rfin 0 100f",
-        "cpadout rfout 0 100f",
-        "",
-        *ports(temp),
-        "",
-        "* TEST CURRENT ACROSS M1",
-        "itest xdut.xcore.d1 rfin dc 0 ac {atest}",
+        *circuit(mode, header, netlist, temp),
         "",
         ".control",
         "set wr_singlescale",
@@ -89,6 +57,45 @@ def deck(mode, header, netlist, temp):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def circuit(mode, header, netlist, temp):
+    """Title, includes and the part between 50-ohm ports, as lines; the code is set by b0 b1 b2.
+
+    One netlist serves both .sp and .noise. For .sp the ports carry 50 ohm and the
+    series resistors are 1 mohm; for .noise the ports are 1 mohm and the series
+    resistors 50 ohm, the source held at 290 K by dtemp and the load noiseless.
+    """
+    mode_level = 1 if mode == "hg" else 0
+    return [
+        f"* peak-null {mode} bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{TOP}"',
+        ".param zport=50 rseries=1m ain=1 atest=0 b0=0 b1=0 b2=1",
+        "",
+        "* SUPPLY, REFERENCE, PINS",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 50u",
+        f"vmode nmode 0 {{{mode_level}*vdd}}",
+        "rmode nmode mode 1k",
+        "vc0 nc0 0 {b0*vdd}",
+        "rc0 nc0 code0 1k",
+        "vc1 nc1 0 {b1*vdd}",
+        "rc1 nc1 code1 1k",
+        "vc2 nc2 0 {b2*vdd}",
+        "rc2 nc2 code2 1k",
+        "",
+        "* PART",
+        "xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null",
+        "cpadin rfin 0 100f",
+        "cpadout rfout 0 100f",
+        "",
+        *ports(temp),
+        "",
+        "* TEST CURRENT ACROSS M1",
+        "itest xdut.xcore.d1 rfin dc 0 ac {atest}",
+    ]
 
 
 def ports(temp):
