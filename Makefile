@@ -10,8 +10,9 @@ BENCHES := hg lp tran iip3 trim pins_open replicas budget budget_lp blk_cg blk_c
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
+CODE ?= 4
 
-.PHONY: all venv netlists layout picture rules test signoff tt corners crossings peaking budget plots clean
+.PHONY: all venv netlists layout picture rules test signoff tt corners crossings touchstone peaking budget plots clean
 
 all: venv netlists
 
@@ -85,6 +86,13 @@ crossings: venv netlists layout
 	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 \
 		--out build/crossings; status=$$?; \
 	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings" && exit $$status
+
+# Outside CI: Touchstone files with noise parameters, both modes at the five corners, at code $(CODE).
+touchstone: venv netlists layout
+	signoff sim benches/records/records.toml touchstone_hg touchstone_lp -D code=$(CODE) \
+		--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 --out build/records; status=$$?; \
+	mkdir -p build/records/touchstone && cp build/records/spec/touchstone_*/*/*.s2p build/records/touchstone/ \
+		&& exit $$status
 
 # Outside CI: hg and lp at ss_hot and ff_cold with each peaking inductor 10% low and high.
 peaking: venv netlists layout

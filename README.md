@@ -195,8 +195,8 @@ takes Cb from d1 in the layout and the schematic together, which s11_hg catches 
 | `cells/*.sch` | the six leaf cells and the core sheet (lna_core) as xschem schematics; lna_trim's regular array is typed out by `cells/gen_lna_trim.py` |
 | `layout/` | the Magic scripts that draw the core, and the KLayout scripts for EXTBlock and the picture |
 | `top/peak_null.spice` | the top level, hand-written, with the lumped inductors (Q = 10 at 4 GHz) |
-| `benches/` | ngspice decks (tran, iip3, trim, pins_open, replicas), the block benches, the crossings configuration and the peaking script |
-| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches, the budget, the crossings table, the wiring sums and the layout rules |
+| `benches/` | ngspice decks (tran, iip3, trim, pins_open, replicas), the block benches, the crossings and records configurations and the peaking script |
+| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches, the budget, the crossings table, the Touchstone writer, the wiring sums and the layout rules |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | budget, crossings, peaking inductors 10% off, design review, design failures, the plot of the main curves |
@@ -234,6 +234,15 @@ configuration in `signoff/`, `make corners` runs every bench at each of the five
 mismatch, `make crossings` runs the block benches and hg and lp at the crossings and types out
 `doc/crossings.md` (outside CI), `make peaking` runs hg and lp with each peaking inductor 10% off and
 types out `doc/peaking.md`, and `make budget` types out `doc/budget.md`.
+
+`make touchstone` writes a Touchstone file for each mode at the five corners into
+`build/records/touchstone/`, outside CI. Each holds the amplifier with its 100 fF pads between the
+50-ohm ports from 0.1 to 20 GHz in 0.1 GHz steps (version 1, S in RI), and the noise parameters on the
+same grid, at code 4 or at the code given by `make touchstone CODE=5`. The noise parameters come from
+ngspice's sp noise analysis, referred to 290 K. Each run checks the 50-ohm noise figure computed from
+the written file against a .noise run in the same deck, set up as in the hg and lp benches, and fails
+where they differ by more than 0.05 dB over 2 to 6 GHz (nf50_error_db) or where NFmin lies above the
+50-ohm noise figure (nfmin_margin_db).
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem, Magic
 8.3, netgen, KLayout 0.30 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and
