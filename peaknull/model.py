@@ -170,7 +170,8 @@ def response(params, frequency, code):
 
     Each port is driven in turn by a Norton current vs/RS with vs = 1 V, so that
     S21 = 2 v(out) and S11 = 2 v(x) - 1. The test current runs from d1 to x, across M1,
-    as the hg and lp benches inject it.
+    as the hg and lp benches inject it. ``nodes`` holds the node voltages for vs = 1 V, and
+    ``to_out`` the output voltage for 1 A injected into each node.
     """
     net = Network(at_code(params, code), frequency)
     forward = net.solve(net.vector("x") / RS)
@@ -191,6 +192,7 @@ def response(params, frequency, code):
         "rho": trim.rho(t["d1"], t["d2"], t["sum"], v["d1"], v["d2"], v["sum"]),
         "gain_a": -v["d2"] / v["x"],
         "nodes": v,
+        "to_out": {name: net.node(to_out, name) for name in NODES},
     }
 
 
