@@ -11,9 +11,9 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_rhigh,ff_hot_lowv
 CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_trim trim
 RUN ?= build/signoff/peak_null
-CODE ?= 4
+CODE ?= model
 
-.PHONY: all venv netlists layout picture rules test signoff tt corners crossings touchstone peaking budget plots datasheet-tables clean
+.PHONY: all venv netlists layout picture rules test signoff tt corners crossings records peaking budget plots datasheet-tables clean
 
 all: venv netlists
 
@@ -88,12 +88,15 @@ crossings: venv netlists layout
 		--out build/crossings; status=$$?; \
 	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings" && exit $$status
 
-# Outside CI: Touchstone files with noise parameters, both modes at the five corners, at code $(CODE).
-touchstone: venv netlists layout
-	signoff sim benches/records/records.toml touchstone_hg touchstone_lp -D code=$(CODE) \
-		--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 --out build/records; status=$$?; \
-	mkdir -p build/records/touchstone && cp build/records/spec/touchstone_*/*/*.s2p build/records/touchstone/ \
-		&& exit $$status
+# Outside CI: the model's S21 and noise figure by code at the five corners, and Touchstone files with
+# noise parameters of the extracted core at the model's code (CODE=N for another), typed out as doc/records.md.
+records: venv netlists layout
+	rm -rf build/records
+	signoff sim benches/records/records.toml model_records touchstone_hg touchstone_lp -D code=$(CODE) \
+		--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4 --out build/records; status=$$?; \
+	mkdir -p build/records/touchstone && cp build/records/spec/touchstone_*/*/*.s2p build/records/touchstone/; \
+	$(PYTHON) -m peaknull.records_doc build/records --command "make records" > build/records/records.md \
+		&& mv build/records/records.md doc/records.md && exit $$status
 
 # Outside CI: hg and lp at ss_hot and ff_cold with each peaking inductor 10% low and high.
 peaking: venv netlists layout

@@ -9,7 +9,7 @@ import numpy as np
 import skrf
 from scipy.constants import zero_Celsius
 
-from . import rf, spbench, spice
+from . import model, records, rf, spbench, spice
 
 Z0 = 50.0
 T0 = 290.0
@@ -19,7 +19,6 @@ CHECK_FREQUENCIES = (2e9, 4e9, 6e9)
 NF50_TOLERANCE_DB = 0.05
 MARGIN_TOLERANCE_DB = 1e-3  # the 1 mohm source resistor of the sp run adds about 1e-4 dB
 NOISE_VECTORS = ("NFmin", "SOpt", "Rn")
-DEFAULT_CODE = 4
 
 
 def deck(mode, code, header, netlist, temp):
@@ -146,7 +145,8 @@ def checks(network, frequency, nf_db):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("hg", "lp"))
-    parser.add_argument("--code", type=int, choices=spbench.CODES, default=DEFAULT_CODE)
+    parser.add_argument("--code", default="model",
+                        help="trim code 0 to 7, or model (default) for the model's pick at this corner")
     parser.add_argument("--minutes", type=float, default=10)
     arguments = parser.parse_args(argv)
     try:
@@ -157,11 +157,17 @@ def main(argv=None):
     except (KeyError, ValueError) as problem:
         sys.exit(f"touchstone: sign-off environment incomplete: {problem}")
 
-    mode, code = arguments.mode, arguments.code
-    path = folder / f"{mode}_code{code}.sp"
-    path.write_text(deck(mode, code, header, netlist, temp))
-    target = folder / f"peak_null_{mode}_{corner}_code{code}.s2p"
+    mode = arguments.mode
     try:
+        if arguments.code == "model":
+            code = model.pick(records.model_parameters(mode, folder / "probes", header, netlist, temp))
+        elif arguments.code.isdigit() and int(arguments.code) in spbench.CODES:
+            code = int(arguments.code)
+        else:
+            raise ValueError(f"code must be 0 to 7 or model, not {arguments.code!r}")
+        path = folder / f"{mode}_code{code}.sp"
+        path.write_text(deck(mode, code, header, netlist, temp))
+        target = folder / f"peak_null_{mode}_{corner}_code{code}.s2p"
         log = spice.run(path, folder, arguments.minutes)
         run = results(folder, temp)
         write(target, run["frequency"], run["s"], run["nfmin_db"], run["gamma_opt"], run["rn"],

@@ -1,0 +1,75 @@
+"""Types out doc/records.md from a make records run folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import runs, trim
+
+HEAD = """# Long records
+
+These records come from the model (`peaknull/model.py`) with its parameters probed at each corner on
+the extracted core, and from the extracted core itself for the Touchstone files. They are run outside
+CI by `{command}` (benches in `benches/records/records.toml`), and this file is typed out by
+`build/venv/bin/python -m peaknull.records_doc`. The model's pick is marked with an asterisk.
+"""
+
+
+def code_table(values, path, mode, corner):
+    picked = int(runs.number(values, f"model_code_{mode}", path))
+    lines = [f"### {mode.upper()}, {corner}", "",
+             "| code | S21 min (dB) | noise figure max (dB) | noise figure at 4 GHz (dB) |",
+             "|---|---|---|---|"]
+    for code in trim.CODES:
+        row = [runs.number(values, f"{name}_code{code}_{mode}", path)
+               for name in ("s21_min_db", "nf_max_db", "nf_4g_db")]
+        mark = "*" if code == picked else ""
+        lines.append(f"| {code}{mark} | {row[0]:.2f} | {row[1]:.2f} | {row[2]:.2f} |")
+    return lines + [""]
+
+
+def touchstone_table(run):
+    lines = ["## Touchstone files", "",
+             "Each corner and mode is written as `build/records/touchstone/peak_null_MODE_CORNER_codeK.s2p` "
+             "(not committed), with the 100 fF pads at both ports and the noise parameters referred to 290 K. "
+             "The check column is the largest difference over 2 to 6 GHz between the 50-ohm noise figure "
+             "computed from the file's noise parameters and the `.noise` run on the same netlist.", "",
+             "| mode | corner | code | S21 at 4 GHz (dB) | NFmin at 4 GHz (dB) | NF 50 ohm at 4 GHz (dB) | check (dB) |",
+             "|---|---|---|---|---|---|---|"]
+    for mode in runs.MODES:
+        for corner in runs.CORNERS:
+            folder = runs.folder(run, f"touchstone_{mode}", corner)
+            files = sorted(folder.glob("*.s2p"))
+            if len(files) != 1:
+                raise ValueError(f"{folder}: expected one .s2p file, found {len(files)}")
+            path = folder / "command.log"
+            values = runs.log_values(path)
+            code = files[0].stem.rsplit("code", 1)[-1]
+            figures = [runs.number(values, name, path)
+                       for name in ("s21_4g_db", "nfmin_4g_db", "nf50_4g_db", "nf50_error_db")]
+            lines.append(f"| {mode.upper()} | {corner} | {code} | {figures[0]:.2f} | {figures[1]:.2f} | "
+                         f"{figures[2]:.2f} | {figures[3]:.1e} |")
+    return lines + [""]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="the out folder of make records")
+    parser.add_argument("--command", default="make records")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = [HEAD.format(command=arguments.command), "## S21 and noise figure against code (model)", "",
+                 "S21 is the least and the noise figure the largest over 2 to 6 GHz. Each code's full curves are "
+                 "in `build/records/spec/model_records/CORNER/model_MODE.csv`.", ""]
+        for mode in runs.MODES:
+            for corner in runs.CORNERS:
+                path = runs.folder(arguments.run, "model_records", corner) / "command.log"
+                lines += code_table(runs.log_values(path), path, mode, corner)
+        lines += touchstone_table(arguments.run)
+    except ValueError as problem:
+        sys.exit(f"records_doc: {problem}")
+    print("\n".join(lines).rstrip())
+
+
+if __name__ == "__main__":
+    main()
