@@ -51,8 +51,8 @@ TAIL = """
   figure.
 - RL1 is the second term in HG up to 4 GHz. At 6 GHz in HG M1's residue and the summing stage come
   ahead of it, because rho lags by about 64 degrees at 4 GHz and the cancellation is partial.
-- In LP the summing stage and the buffer grow toward 6 GHz, where the summing node has lost about 40%
-  of its 2 GHz gain. The buffer on its choke gains 0.75 to 0.92 into 50 ohm in LP and 1.10 to 1.35 in
+- In LP the summing stage and the buffer grow toward 6 GHz, where the summing node has lost about half
+  of its 2 GHz gain. The buffer on its choke gains 0.66 to 0.93 into 50 ohm in LP and 0.97 to 1.36 in
   HG.
 - The dividers onto M2, M3b and M5 pass 0.90 to 0.96 in both modes.
 """

@@ -43,16 +43,16 @@ The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` 
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| M2, the cancelling device | 0.000 | 0.000 | 0.000 |
-| RL1 and its mode switch | 0.000 | 0.000 | 0.000 |
-| RL2 and the mode switch | 0.000 | 0.000 | 0.000 |
-| summing stage (M3a, M3b, Rg3a, Rg3) | 0.000 | 0.000 | 0.000 |
+| M2, the cancelling device | 0.643 | 0.549 | 0.573 |
+| RL1 and its mode switch | 0.292 | 0.212 | 0.089 |
+| RL2 and the mode switch | 0.143 | 0.078 | 0.024 |
+| summing stage (M3a, M3b, Rg3a, Rg3) | 0.226 | 0.132 | 0.172 |
 | buffer (M5, RF, Rg5) | 0.119 | 0.068 | 0.077 |
 | loss of Ls | 0.094 | 0.024 | 0.011 |
-| M1, the residue after cancellation | 0.000 | 0.000 | 0.000 |
-| Rg2, M2r and its replica load | 0.000 | 0.000 | 0.000 |
+| M1, the residue after cancellation | 0.003 | 0.065 | 0.156 |
+| Rg2, M2r and its replica load | 0.012 | 0.013 | 0.013 |
 | loss of the peaking inductors | 0.048 | 0.033 | 0.033 |
-| Rg1 | 0.000 | 0.000 | 0.000 |
+| Rg1 | 0.002 | 0.002 | 0.003 |
 | bias and trim | 0.000 | 0.001 | 0.002 |
 | noise factor F | 2.58 | 2.18 | 2.15 |
 | noise figure (dB) | 4.12 | 3.38 | 3.33 |
@@ -61,16 +61,16 @@ The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` 
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| M2, the cancelling device | 0.000 | 0.000 | 0.000 |
-| RL1 and its mode switch | 0.000 | 0.000 | 0.000 |
-| RL2 and the mode switch | 0.000 | 0.000 | 0.000 |
-| summing stage (M3a, M3b, Rg3a, Rg3) | 0.000 | 0.000 | 0.000 |
+| M2, the cancelling device | 1.041 | 0.921 | 1.019 |
+| RL1 and its mode switch | 0.337 | 0.277 | 0.200 |
+| RL2 and the mode switch | 0.306 | 0.212 | 0.135 |
+| summing stage (M3a, M3b, Rg3a, Rg3) | 0.319 | 0.324 | 0.504 |
 | buffer (M5, RF, Rg5) | 0.201 | 0.220 | 0.389 |
 | loss of Ls | 0.094 | 0.024 | 0.011 |
-| M1, the residue after cancellation | 0.000 | 0.000 | 0.000 |
-| Rg2, M2r and its replica load | 0.000 | 0.000 | 0.000 |
+| M1, the residue after cancellation | 0.035 | 0.115 | 0.298 |
+| Rg2, M2r and its replica load | 0.011 | 0.012 | 0.013 |
 | loss of the peaking inductors | 0.075 | 0.044 | 0.047 |
-| Rg1 | 0.000 | 0.000 | 0.000 |
+| Rg1 | 0.006 | 0.006 | 0.007 |
 | bias and trim | 0.000 | 0.000 | 0.002 |
 | noise factor F | 3.43 | 3.16 | 3.62 |
 | noise figure (dB) | 5.35 | 4.99 | 5.59 |
@@ -82,7 +82,7 @@ The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` 
   figure.
 - RL1 is the second term in HG up to 4 GHz. At 6 GHz in HG M1's residue and the summing stage come
   ahead of it, because rho lags by about 64 degrees at 4 GHz and the cancellation is partial.
-- In LP the summing stage and the buffer grow toward 6 GHz, where the summing node has lost about 40%
-  of its 2 GHz gain. The buffer on its choke gains 0.75 to 0.92 into 50 ohm in LP and 1.10 to 1.35 in
+- In LP the summing stage and the buffer grow toward 6 GHz, where the summing node has lost about half
+  of its 2 GHz gain. The buffer on its choke gains 0.66 to 0.93 into 50 ohm in LP and 0.97 to 1.36 in
   HG.
 - The dividers onto M2, M3b and M5 pass 0.90 to 0.96 in both modes.
