@@ -50,7 +50,7 @@ TAIL = """
   to a few percent of F - 1 in HG below 4 GHz. More M2 current is the direct way to a lower noise
   figure.
 - RL1 is the second term in HG up to 4 GHz. At 6 GHz in HG M1's residue and the summing stage come
-  ahead of it, because rho lags by about 64 degrees at 4 GHz and the cancellation is partial.
+  ahead of it, because rho lags by about 66 degrees at 4 GHz and the cancellation is partial.
 - In LP the summing stage and the buffer grow toward 6 GHz, where the summing node has lost about half
   of its 2 GHz gain. The buffer on its choke gains 0.66 to 0.93 into 50 ohm in LP and 0.97 to 1.36 in
   HG.

@@ -10,6 +10,11 @@ import numpy as np
 from . import model, netlist, probes, rf, spbench, spice, trim
 
 MODES = ("hg", "lp")
+# The model's noise sources in the groups of doc/budget.md
+GROUPS = {"m1": "m1", "m2": "m2", "rl1a": "rl1", "rl1b": "rl1", "sw1": "rl1", "rl2a": "rl2", "rl2b": "rl2",
+          "sw2": "rl2", "m3a": "sum", "m3b": "sum", "rg3": "sum", "rg3a": "sum", "m5": "buf", "rf": "buf",
+          "rg5": "buf", "rls": "ls", "rpk1": "peaking", "rpk2": "peaking", "rpk5": "peaking", "rg1": "rg1",
+          "rg2": "m2_bias"}
 GAIN_FREQUENCIES = (2e9, 4e9, 6e9)
 
 
@@ -48,6 +53,10 @@ def compare(params, folder):
         figures[f"s21_{tag}_transistors_db"] = theirs
     for code, value in units.items():
         figures[f"m2_units_code{code}"] = value
+    terms = model.response(params, model.TEST_FREQUENCY, picked)["noise_terms"]
+    for name, value in terms.items():
+        group = f"f_{GROUPS.get(name, 'other')}_4g_model"
+        figures[group] = figures.get(group, 0.0) + value
     return figures
 
 
