@@ -29,6 +29,7 @@ def noise_row(path):
     values = runs.log_values(path)
     return {
         "code": runs.reported_code(values, path),
+        "search": int(runs.number(values, "search_code", path)),
         "untrimmed": runs.number(values, "nf_untrimmed_max_db", path),
         "trimmed": runs.number(values, "nf_max_db", path),
         "at_test": runs.number(values, "nf_4g_db", path),
@@ -36,13 +37,13 @@ def noise_row(path):
 
 
 def noise_table(run):
-    lines = [f"| mode | corner | code | worst NF before trim (code {trim.UNTRIMMED_CODE}) "
+    lines = [f"| mode | corner | model's code | search's code | worst NF before trim (code {trim.UNTRIMMED_CODE}) "
              "| worst NF after trim | NF after trim at 4 GHz |",
-             "|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|"]
     for mode in runs.MODES:
         for corner in runs.CORNERS:
             row = noise_row(runs.folder(run, mode, corner) / "command.log")
-            lines.append(f"| {NAMES[mode]} | {corner} | {row['code']} | {row['untrimmed']:.3f} dB "
+            lines.append(f"| {NAMES[mode]} | {corner} | {row['code']} | {row['search']} | {row['untrimmed']:.3f} dB "
                          f"| {row['trimmed']:.3f} dB | {row['at_test']:.3f} dB |")
     return lines
 
@@ -56,11 +57,32 @@ def power_table(run):
     return lines
 
 
+def model_table(run):
+    """The model against the transistors at the model's code, from the model bench at each corner."""
+    lines = ["| mode | corner | code | NF at 4 GHz, model / transistors | S21 at 2, 4, 6 GHz, model "
+             "| S21 at 2, 4, 6 GHz, transistors |", "|---|---|---|---|---|---|"]
+    for mode in runs.MODES:
+        for corner in runs.CORNERS:
+            path = runs.folder(run, "model", corner) / "command.log"
+            values = runs.log_values(path)
+
+            def get(name):
+                return runs.number(values, f"{name}_{mode}", path)
+
+            s21 = {side: ", ".join(f"{get(f's21_{frequency}g_{side}_db'):.2f}" for frequency in (2, 4, 6))
+                   for side in ("model", "transistors")}
+            lines.append(f"| {NAMES[mode]} | {corner} | {int(get('model_code'))} | "
+                         f"{get('nf_4g_model_db'):.3f} / {get('nf_4g_transistors_db'):.3f} dB | "
+                         f"{s21['model']} dB | {s21['transistors']} dB |")
+    return lines
+
+
 def tables(run):
     """The three tables as markdown text, each under a heading."""
     parts = [
         ("Specification rows", spec_table(runs.report(run))),
         ("Noise figure before and after trim", noise_table(run)),
+        ("Model against transistors", model_table(run)),
         ("Supply power", power_table(run)),
     ]
     return "\n\n".join(f"### {heading}\n\n" + "\n".join(lines) for heading, lines in parts) + "\n"

@@ -14,17 +14,17 @@ def run(tmp_path):
     """The case run with its hg command.log copied to every corner of both modes."""
     folder = tmp_path / "peak_null"
     shutil.copytree(CASE, folder)
-    log = CASE / "spec" / "hg" / "tt" / "command.log"
-    for mode in runs.MODES:
+    for bench in (*runs.MODES, "model"):
+        log = CASE / "spec" / ("hg" if bench in runs.MODES else bench) / "tt" / "command.log"
         for corner in runs.CORNERS:
-            (folder / "spec" / mode / corner).mkdir(parents=True, exist_ok=True)
-            shutil.copy(log, folder / "spec" / mode / corner / "command.log")
+            (folder / "spec" / bench / corner).mkdir(parents=True, exist_ok=True)
+            shutil.copy(log, folder / "spec" / bench / corner / "command.log")
     return folder
 
 
 def test_noise_row_known_answer():
     row = datasheet.noise_row(CASE / "spec" / "hg" / "tt" / "command.log")
-    assert row == {"code": 6, "untrimmed": 4.5, "trimmed": 4.1, "at_test": 3.3}
+    assert row == {"code": 5, "search": 6, "untrimmed": 4.5, "trimmed": 4.1, "at_test": 3.3}
 
 
 def test_tables_known_answer(run, capsys):
@@ -34,8 +34,10 @@ def test_tables_known_answer(run, capsys):
     assert "| s21_lp | at least 8 | 7.5 dB | ss_hot | extracted | unmet |" in text
     assert "| model_nf |  | not measured |  |  | unmet |" in text
     assert "| nf_4g (stretch) | at most 4 | 3.3 dB | tt | extracted | met |" in text
-    assert "| HG | tt | 6 | 4.500 dB | 4.100 dB | 3.300 dB |" in text
-    assert "| LP | ff_hot | 6 | 4.500 dB | 4.100 dB | 3.300 dB |" in text
+    assert "| HG | tt | 5 | 6 | 4.500 dB | 4.100 dB | 3.300 dB |" in text
+    assert "| LP | ff_hot | 5 | 6 | 4.500 dB | 4.100 dB | 3.300 dB |" in text
+    assert "| HG | ss_cold | 7 | 3.144 / 3.176 dB | 13.88, 18.57, 17.63 dB | 13.85, 18.49, 17.78 dB |" in text
+    assert "| LP | tt | 7 | 4.144 / 4.176 dB | 9.88, 14.57, 13.63 dB | 9.85, 14.49, 13.78 dB |" in text
     assert "| HG | 12.500 mW |" in text and "| LP | 6.400 mW |" in text
 
 

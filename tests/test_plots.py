@@ -29,7 +29,7 @@ def write_noise(path, factors):
 
 @pytest.fixture
 def run(tmp_path):
-    """Every corner of both modes reporting code 6, with a noise factor of 2 falling to 4 at 6 GHz."""
+    """Every corner of both modes reporting code 5, with a noise factor of 2 falling to 4 at 6 GHz."""
     folder = tmp_path / "peak_null"
     shutil.copytree(CASE, folder)
     log = CASE / "spec" / "hg" / "tt" / "command.log"
@@ -75,6 +75,6 @@ def test_garbled_noise_fails(run, tmp_path):
 
 def test_missing_code_line_fails(run, tmp_path):
     log = run / "spec" / "hg" / "tt" / "command.log"
-    log.write_text(log.read_text().replace("\ncode = 6\n", "\n"))
+    log.write_text(log.read_text().replace("\ncode = 5\n", "\n"))
     with pytest.raises(SystemExit, match="code = "):
         plots.main([str(run), "--out", str(tmp_path)])
