@@ -206,3 +206,24 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
   d1's own capacitors taken out it reads 94.9 fF: C3a's Metal5 plate and the gate wiring on g3a reach d1
   through C3a.
 - Status: open, listed in `signoff/pending` with the attempts.
+
+## Model read the load resistors low
+- Seen: the model's first cut gave HG S21 1.1 dB under the transistors at 2 GHz and tt (11.83 against
+  12.95 dB at code 0) and rho 5% high with a 10 degree phase error, on the extracted core (scratch run
+  of the hg deck with the probes, compared node by node at 2, 4 and 6 GHz).
+- Cause: the probes read the rppd resistors' `r_ac`, which the r3_cmc model gives as 103.5 ohm for RL1a
+  at 0.71 mA while an AC run on the same resistor at the same current reads 138.4 ohm, its `r_dc`.
+  RL1 came out 122 ohm in place of 158 ohm.
+- Fix: the probes read `r_dc`. The node voltages at 2 GHz then agree within 0.3%, S21 within 0.1 dB at
+  2 and 4 GHz and 0.15 dB at 6 GHz, and the noise figure at 4 GHz within 0.07 dB at tt, ss_hot and
+  ff_cold.
+
+## Trim fault shorted vbpt to VDD
+- Seen: the first trim fault typed two MSB positions in each half as dummies; the faulty layout could
+  not be extracted ("the ports vbpt and vdd are shorted", faults check of
+  `signoff run signoff/peak_null.toml`).
+- Cause: a dummy in `layout/trim.tcl` ties its gate to VDD, which is harmless at the row ends but joins
+  the vbpt line in the middle of the row.
+- Fix: the fault types those positions as always-on units, which is drawable. The MSB still switches 4
+  units, and the law reads 21, 22.7, 24.4, 26.0, 24.4, 26.0, 27.7, 29.4 units at tt (trim bench on the
+  patched copy), so trim_law (5.6 units) and the model's monotonic rho both fail.
