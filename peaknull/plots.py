@@ -119,7 +119,7 @@ def sparameters(curves, bounds, caption):
         limit_line(match, bounds[f"s11_{mode}"][1])
         gain.set(ylabel="S21 (dB)", title=f"{NAMES[mode]} S21")
         match.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title=f"{NAMES[mode]} S11")
-    finish(figure, axes, f"S-parameters at the reported code, {caption}", corner_labels(curves))
+    finish(figure, axes, f"S-parameters at the model's code, {caption}", corner_labels(curves))
     return figure
 
 
@@ -132,7 +132,7 @@ def noise_figure(curves, bounds, caption):
         limit_line(axis, bounds[f"nf_{mode}"][1])
         axis.set(xlabel="frequency (GHz)", ylabel="noise figure (dB)", title=f"{NAMES[mode]} noise figure")
         axis.yaxis.set_tick_params(labelleft=True)
-    finish(figure, axes, f"Noise figure at the reported code, {caption}", corner_labels(curves))
+    finish(figure, axes, f"Noise figure at the model's code, {caption}", corner_labels(curves))
     return figure
 
 
@@ -154,7 +154,7 @@ def noise_code(curves, bounds, caption):
                 limit_line(axis, bounds["nf_4g"][1])
             axis.set(ylabel="noise figure (dB)", title=f"{NAMES[mode]} noise figure {label}", xticks=codes)
     marker = plt.Line2D([], [], ls="", marker="o", mfc="none", mec="k", ms=10)
-    finish(figure, axes, f"Noise figure against code, {caption}", runs.CORNERS, [(marker, "reported code")],
+    finish(figure, axes, f"Noise figure against code, {caption}", runs.CORNERS, [(marker, "model's code")],
            columns=7)
     return figure
 

@@ -31,8 +31,9 @@ nf_hg_mismatch, from `signoff run signoff/peak_null.toml`. The core (lna_core) i
 extracted layout, and lna_buf and lna_bias from their schematics, so the source column says
 "extracted". The table is typed out by
 `build/venv/bin/python -m peaknull.results build/signoff/peak_null/report.json` from that run's report.
-Rows from cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The model
-is not built. The unmet rows stand in `signoff/pending` with their attempts.
+Rows from cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The unmet
+rows stand in `signoff/pending` with their attempts. The datasheet, `doc/datasheet.md`, gives the same
+rows with the rest of the part's description.
 
 | row | worst figure | limit | at | source | verdict |
 |---|---|---|---|---|---|
@@ -52,7 +53,7 @@ is not built. The unmet rows stand in `signoff/pending` with their attempts.
 | function_tt | 18.25 dB | at least 12 | tt | extracted | met |
 | function | 16.26 dB | at least 12 | ss_hot | extracted | met |
 | quiet | 1.516e-05 mV | at most 1 | ss_hot | extracted | met |
-| model_nf | not measured |  |  |  | unmet |
+| model_nf | 0.064 dB | at most 0.5 | ss_hot | extracted | met |
 | cx_max | 0.05274 pF | at most 0.45 | ff_hot | extracted | met |
 | gx_min | 10.87 mS | at least 18 | ss_hot | extracted | unmet |
 | balance_hg | 0.4959 | at most 0.1 | ss_hot | extracted | unmet |
@@ -66,42 +67,73 @@ is not built. The unmet rows stand in `signoff/pending` with their attempts.
 | code_pulls | 1.917 uA | at most 5 | ff_cold | extracted | met |
 | sum_margin | 0.1546 V | at least 0.15 | ss_cold | extracted | met |
 | trim_law | 0.1613 units | at most 1 | ff_hot | extracted | met |
+| model_rho_monotonic | 1 | at least 1 | tt | extracted | met |
 | trim_monotonic | 1 | at least 1 | tt | extracted | met |
 | pins_open_mode | 1 | at least 1 | tt | extracted | met |
 | pins_open_code | 4 | at least 4, at most 4 | tt | extracted | met |
 | iip3 (stretch) | -8.91 dBm | at least -8 | tt | extracted | unmet |
 | nf_4g (stretch) | 3.176 dB | at most 4 | tt | extracted | met |
 
-The noise figure is quoted after trim (at the picked code) and before it (code 4), worst over 2 to
-6 GHz, from the same run (benches hg and lp). The pick takes the code whose |rho| at 4 GHz is nearest
-1, the balance gm2 RL2 = (1+A) gm1 RL1 in magnitude; rho's phase, which no code moves, is printed
-beside it.
+hg and lp report every figure at the code that the model picks for the corner and mode (below), and
+print the transistor search's code beside it (search_code). Both take the code whose |rho| at 4 GHz is
+nearest 1, the balance gm2 RL2 = (1+A) gm1 RL1 in magnitude; rho's phase, which no code moves, is printed
+beside it. The noise figure is quoted after trim (at the model's code) and before it (code 4), worst
+over 2 to 6 GHz, from the same run.
 
-| corner | HG code | HG rho | HG NF after / before trim | LP code | LP rho | LP NF after / before trim |
+| corner | HG code, model / search | HG rho | HG NF after / before trim | LP code, model / search | LP rho | LP NF after / before trim |
 |---|---|---|---|---|---|---|
-| tt | 7 | 0.61 at -67 deg | 3.89 / 4.12 dB | 7 | 0.40 at -43 deg | 5.22 / 5.59 dB |
-| ss_hot | 7 | 0.50 at -61 deg | 4.60 / 4.80 dB | 7 | 0.37 at -42 deg | 6.30 / 6.71 dB |
-| ss_cold | 7 | 0.56 at -64 deg | 3.26 / 3.44 dB | 7 | 0.40 at -42 deg | 4.48 / 4.84 dB |
-| ff_cold | 7 | 0.71 at -72 deg | 3.35 / 3.56 dB | 7 | 0.44 at -44 deg | 4.32 / 4.63 dB |
-| ff_hot | 7 | 0.63 at -70 deg | 4.70 / 4.97 dB | 7 | 0.41 at -44 deg | 5.93 / 6.28 dB |
+| tt | 7 / 7 | 0.61 at -67 deg | 3.89 / 4.12 dB | 7 / 7 | 0.40 at -43 deg | 5.22 / 5.59 dB |
+| ss_hot | 7 / 7 | 0.50 at -61 deg | 4.60 / 4.80 dB | 7 / 7 | 0.37 at -42 deg | 6.30 / 6.71 dB |
+| ss_cold | 7 / 7 | 0.56 at -64 deg | 3.26 / 3.44 dB | 7 / 7 | 0.40 at -42 deg | 4.48 / 4.84 dB |
+| ff_cold | 7 / 7 | 0.71 at -72 deg | 3.35 / 3.56 dB | 7 / 7 | 0.44 at -44 deg | 4.32 / 4.63 dB |
+| ff_hot | 7 / 7 | 0.63 at -70 deg | 4.70 / 4.97 dB | 7 / 7 | 0.41 at -44 deg | 5.93 / 6.28 dB |
 
-On the extracted core |rho| sits at 0.50 to 0.71 in HG, so every corner picks code 7 and misses the
-balance row. The extraction's loads on d2 and sum, and the peaking on d1 raised for LP S21, lower |rho|
-against the schematic's 0.71 to 1.01. The noise figure still meets its rows at every corner, and the
-raised peaking lowered it (HG NF at 4 GHz and ss_hot from 4.16 to 3.90 dB, bench hg, extracted). In LP the upper
-segment of RL1 is switched in for gain, rho falls to about 0.4, and the pick sits at code 7, where the
-noise figure is lowest.
+On the extracted core |rho| sits at 0.50 to 0.71 in HG, so the model and the search pick code 7 at
+every corner and in every mismatch sample, and the balance row is missed. The extraction's loads on d2
+and sum, and the peaking on d1 raised for LP S21, lower |rho| against the schematic's 0.71 to 1.01. The
+noise figure still meets its rows at every corner, and the raised peaking lowered it (HG NF at 4 GHz
+and ss_hot from 4.16 to 3.90 dB, bench hg, extracted). In LP the upper segment of RL1 is switched in
+for gain, rho falls to about 0.4, and the pick sits at code 7, where the noise figure is lowest.
 
-![S21, S11 and noise figure at tt](doc/sparameters_tt.png)
+![S21 and S11 at every corner](doc/sparameters.png)
 
-S21, S11 and noise figure at tt on the extracted core, at the code picked in each mode, from the hg and
-lp benches of `signoff run signoff/peak_null.toml`. The plot is drawn by `make plots`. The dotted lines
+![Noise figure at every corner](doc/noise_figure.png)
+
+![Noise figure against code](doc/noise_code.png)
+
+S21, S11 and the noise figure against frequency at every corner in both modes at the model's code, and
+the noise figure against code, on the extracted core, from the hg and lp benches of
+`signoff run signoff/peak_null.toml`. `make plots` draws them from that run's folder. The dotted lines
 are the limits.
 
 The crossings that the ranges allow (passives opposite to the MOS corner, hot and cold, and fast and
 hot at 1.08 V) are in `doc/crossings.md`, from `make crossings`. On the extracted core HG and LP S21 miss at
 ss_hot_rlow (11.49 and 6.99 dB) and at ff_hot_lowv (11.83 and 7.91 dB). The gain and noise budget at tt is in
 `doc/budget.md`, from `make budget`.
+
+## Model
+
+`peaknull/model.py` is the small-signal equivalent of the signal path, written as nodal equations over
+the design's nodes, with the boost, the two paths to the summing node with their peaking, the buffer
+into 50 ohm, every noise source of `doc/budget.md`, and the trim law. `doc/model.md` gives its
+equations. Its parameters are the operating points of the signal-path devices (found in the extracted
+netlist by the nets that they sit on), the resistances and MIM values at the corner, the extracted
+wiring and the lumped inductors, all printed at every code in the amplifier's own ngspice run.
+
+The `model` bench runs hg's and lp's decks with these probes, picks the code from the model and
+compares the model with the transistors at that code. Over the five corners the model's noise figure at
+4 GHz is within 0.064 dB of the extracted transistors (row model_nf, at most 0.5 dB), and its S21 at 2, 4
+and 6 GHz within 0.25 dB. The project row model_rho_monotonic holds that every code step raises the
+model's |rho| in both modes, by the trim law that it reads from M2's current.
+
+The hg and lp benches carry the same probes, so every mismatch sample is judged at the pick of a model
+built from that sample's own ngspice run. The probes are `op` and `print` lines in the control block and
+add no element, so a sample's devices take the same draws with them as without (nf_hg_mismatch reads
+4.042 dB at sample 26 both before the probes and with them).
+
+`make records` (outside CI) types out `doc/records.md`: the model's S21 and noise figure against code
+at every corner in both modes, and Touchstone files with noise parameters of the extracted core at the
+model's code for each corner and mode, written into `build/records/touchstone/` and not committed.
 
 ### Blanking after power-up and mode change
 
