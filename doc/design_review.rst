@@ -46,9 +46,11 @@ run on the extracted core.
      - Serious
      - The bench picks the code whose \|rho\| at 4 GHz is nearest 1 (R20 replaced the residue). rho
        comes from the summing weights solved from two excitations (the input and a test current
-       across M1).
-     - hg and lp print ``rho_mag``, ``rho_deg``, ``residue`` and ``code``; ``tests/test_trim.py`` and
-       ``tests/test_spbench.py`` pick from unequal values in both orders.
+       across M1). The model computes rho the same way on its own network and picks with the same
+       function.
+     - hg and lp print ``rho_mag``, ``rho_deg``, ``residue``, ``code`` (the model's) and
+       ``search_code``; ``tests/test_trim.py``, ``tests/test_spbench.py`` and ``tests/test_model.py``
+       pick from unequal values in both orders.
    * - R5
      - A diode replica 0.3 to 0.4 V below its device's drain adds 0.4 to 0.7 mA, and LP reaches 6.9 to
        7.8 mW at code 7.
@@ -69,7 +71,13 @@ run on the extracted core.
      - Serious
      - The trim bench prints I(k)/IU for every code; a project row holds the law to 21 + 2k within one
        unit and monotonic.
-     - Rows trim_law and trim_monotonic (bench trim). The trim fault is not built yet (pending).
+     - Rows trim_law and trim_monotonic (bench trim), and model_rho_monotonic (bench model), which
+       holds that every code step raises the model's \|rho\| by the trim law that the model reads
+       from M2's current. ``tests/faults/trim_msb_4_units.patch`` (the MSB switching 4 units, in the
+       schematic and layout alike) is caught by trim_law (5.61 to 5.69 units) and by
+       model_rho_monotonic (0) at every corner, in the faults check of
+       ``signoff run signoff/peak_null.toml``; the model's noise figure error stays 0.03 dB under the
+       fault, as the review expected.
    * - R8
      - Open CODE and MODE pins float under gate tunnelling, and the inverters draw through-current.
      - Moderate
@@ -94,7 +102,8 @@ run on the extracted core.
      - A single-finger replica spreads M2's current by about 7% per sample.
      - Moderate
      - M2 is 20 repeated two-finger units and M2r is one such unit, interleaved in layout.
-     - Row nf_hg_mismatch, 30 seeds, each sample picking its own code in one ngspice run.
+     - Row nf_hg_mismatch, 30 seeds, each sample judged at the pick of a model built from its own
+       ngspice run, with the transistor search's code beside it (code 7 for both in every sample).
    * - R13
      - Large gate-bias RC makes the transient set CI time.
      - Moderate
@@ -111,8 +120,11 @@ run on the extracted core.
    * - R15
      - The boost multiplies M1's gate-source swing by 1 + A, so IIP3 sits near -14 to -16 dBm.
      - Minor
-     - None: a stretch row, printed unmet with its figure.
-     - Row iip3 (bench iip3).
+     - None: a stretch row, printed unmet with its figure. The transistors read -8.91 dBm (HG, code 4,
+       tt, extracted). The model's third-order analysis gives -9.82 dBm at code 4 and puts 78% of the
+       third-order product in the buffer M5 and 5% in M1, so the boost's swing on M1 does not set it.
+     - Row iip3 (bench iip3); the model's IIP3 in ``doc/records.md`` (``make records``, bench
+       distortion).
    * - R16
      - LP S21 was 3.95 dB at ss_hot; a drain resistor on M5 that rises in LP lowers the buffer's gain.
      - Serious
@@ -196,7 +208,9 @@ run on the extracted core.
        draws in another order.
      - Minor
      - Not a fault of the benches: each mismatch sample picks its code inside its own ngspice run.
-       It binds the model, which is not built yet.
+       The model's probes are ``op`` and ``print`` lines in the same run, with no element added, so
+       each sample's model parameters come from the sample's own netlist and draws. nf_hg_mismatch
+       reads 4.042 dB at sample 26 both before the probes were added and with them.
      - Row nf_hg_mismatch (30 seeds).
    * - R27
      - The 3 dB pad's figures.
@@ -231,7 +245,8 @@ run on the extracted core.
      - Binding rows are judged at the code of the transistor search, while the specification takes them
        at the code the model picks; a wrong model pick would pass unseen.
      - Serious
-     - hg and lp, and their mismatch samples, are to run at the model's pick for the corner and mode,
-       with the transistor search's code printed beside it as a check.
-     - Not built yet: the model is not built, so hg and lp use the transistor search; listed in
-       ``signoff/pending`` (model_pick).
+     - hg and lp, and their mismatch samples, report at the model's pick for the corner and mode,
+       with the transistor search's code printed beside it as a check (search_code). The model's
+       parameters are probed in the same ngspice run.
+     - Benches hg, lp and model at every corner; row model_nf (worst 0.064 dB at ss_hot, at most
+       0.5 dB, extracted). Both picks are code 7 at every corner and in every mismatch sample.

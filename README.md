@@ -140,7 +140,7 @@ model's code for each corner and mode, written into `build/records/touchstone/` 
 MODE and CODE are static pins. The bias settles within 1.3 us after the supply and IREF reach their
 levels, and within 0.9 us after a change of MODE and CODE; the output is not valid in between. The
 tran bench measures 0.94 to 1.24 us after power-up and 0.60 to 0.86 us after the mode change (supply
-current within 1% of its settled value, RFOUT within 1% of its step), with a step of 13 to 32 mV on
+current within 1% of its settled value, RFOUT within 1% of its step), with a step of 11 to 26 mV on
 RFOUT, over the five corners of the same run.
 
 ### What the logs show
@@ -203,11 +203,17 @@ rule's count of violations and worst figure. On the core (`make rules` on the bu
 count is 0; LU.b's worst point is
 4.86 um from a tie, and M5.f's worst space is 0.600 um, at its limit.
 
-Two faults are planted in a copy by the sign-off. `tests/faults/no_m2_tie.patch` leaves out the
-substrate tie beside M2, which the kit's DRC (LU.b, 15 areas) and `make rules` (LU.b, 17 areas, worst
-31.24 um) both catch, run on a copy with the patch applied. `tests/faults/boost_from_d1.patch`
-takes Cb from d1 in the layout and the schematic together, which s11_hg catches on the extracted core
-(-2.59 dB at ff_cold, its best corner, in the faults check of `signoff run signoff/peak_null.toml`).
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, rebuilt and rerun on the
+rows that must catch it. The figures are from the faults checks of `signoff run signoff/peak_null.toml`
+and `signoff run signoff/lna_core.toml`.
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/boost_from_d1.patch` | Cb taken from d1, in the layout and the schematic together | s11_hg, -2.59 dB at ff_cold (its best corner), extracted |
+| `tests/faults/trim_msb_4_units.patch` | the trim MSB switches 4 units in place of 8: two of its positions in each half of the row typed as always-on units, in the generator, the sheet and the layout alike | trim_law, 5.61 to 5.69 units at every corner, and model_rho_monotonic, 0 at every corner (the model's \|rho\| falls from code 3 to code 4) |
+| `tests/faults/no_m2_tie.patch` | the substrate tie beside M2 left out | the kit's DRC (LU.b, 15 areas) and `make rules` (LU.b, 17 areas, worst 31.24 um) |
 
 ## Ports
 
@@ -228,19 +234,10 @@ takes Cb from d1 in the layout and the schematic together, which s11_hg catches 
 | `layout/` | the Magic scripts that draw the core, and the KLayout scripts for EXTBlock and the picture |
 | `top/peak_null.spice` | the top level, hand-written, with the lumped inductors (Q = 10 at 4 GHz) |
 | `benches/` | ngspice decks (tran, iip3, trim, pins_open, replicas), the block benches, the crossings and records configurations and the peaking script |
-| `peaknull/` | measurement code: noise figure, k and delta, worst over band, code pick, IIP3, the hg and lp benches, the budget, the crossings table, the Touchstone writer, the wiring sums and the layout rules |
+| `peaknull/` | the model (`model.py`, its probes in `probes.py`, its bench `model_bench.py`, its IIP3 and compression in `distortion.py`), and measurement code: noise figure, k and delta, worst over band, code pick, IIP3 from two tones, the hg and lp benches, the budget, the crossings table, the Touchstone writer, the records, the plots, the datasheet's tables, the wiring sums and the layout rules |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | budget, crossings, peaking inductors 10% off, design review, design failures, the plot of the main curves |
-
-## Not built yet
-
-These parts come later, and each stands in `signoff/pending` until it is built.
-
-- The model. It picks the trim code at each corner and mode from block simulations, and hg and lp
-  (their mismatch samples too) are then judged at the model's code, with the transistor search's code
-  printed beside it as a check. Until then hg and lp use the transistor search.
-- The trim fault (an MSB of 4 units) and the datasheet.
+| `doc/` | the datasheet, the model, the records, budget, crossings, peaking inductors 10% off, design review, design failures, the plots of the main curves and the layout |
 
 ## Running
 
@@ -267,14 +264,18 @@ mismatch, `make crossings` runs the block benches and hg and lp at the crossings
 `doc/crossings.md` (outside CI), `make peaking` runs hg and lp with each peaking inductor 10% off and
 types out `doc/peaking.md`, and `make budget` types out `doc/budget.md`.
 
-`make touchstone` writes a Touchstone file for each mode at the five corners into
-`build/records/touchstone/`, outside CI. Each holds the amplifier with its 100 fF pads between the
-50-ohm ports from 0.1 to 20 GHz in 0.1 GHz steps (version 1, S in RI), and the noise parameters on the
-same grid, at code 4 or at the code given by `make touchstone CODE=5`. The noise parameters come from
-ngspice's sp noise analysis, referred to 290 K. Each run checks the 50-ohm noise figure computed from
-the written file against a .noise run in the same deck, set up as in the hg and lp benches, and fails
-where they differ by more than 0.05 dB over 2 to 6 GHz (nf50_error_db) or where NFmin lies above the
-50-ohm noise figure (nfmin_margin_db).
+`make records` (outside CI) runs `benches/records/records.toml`: the model's S21 and noise figure
+against code at the five corners, the model's IIP3 and compression at tt beside the transistors'
+two-tone figure, and a Touchstone file for each mode at the five corners into
+`build/records/touchstone/`, and types out `doc/records.md`. Each Touchstone file holds the amplifier
+with its 100 fF pads between the 50-ohm ports from 0.1 to 20 GHz in 0.1 GHz steps (version 1, S in RI),
+and the noise parameters on the same grid, at the model's code (or at the code given by
+`make records CODE=5`). The noise parameters come from ngspice's sp noise analysis, referred to 290 K.
+Each run checks the 50-ohm noise figure computed from the written file against a .noise run in the same
+deck, set up as in the hg and lp benches, and fails where they differ by more than 0.05 dB over 2 to
+6 GHz (nf50_error_db) or where NFmin lies above the 50-ohm noise figure (nfmin_margin_db). `make plots`
+draws the plots in `doc/` from a finished `make signoff` run, and `make datasheet-tables` types out the
+datasheet's tables from it.
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem, Magic
 8.3, netgen, KLayout 0.30 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and
