@@ -63,17 +63,38 @@ The `model` bench of `signoff/peak_null.toml` runs the hg and lp decks with the 
 model from them, picks the code, and compares the model with the transistors of the same run at the
 model's code. The locked row model_nf holds the noise figure at 4 GHz within 0.5 dB at every corner.
 
-MODEL_TABLE
+The table is typed out by `make datasheet-tables` from that run (extracted core, model's code):
+
+| mode | corner | code | NF at 4 GHz, model / transistors | S21 at 2, 4, 6 GHz, model | S21 at 2, 4, 6 GHz, transistors |
+|---|---|---|---|---|---|
+| HG | tt | 7 | 3.144 / 3.176 dB | 13.88, 18.57, 17.63 dB | 13.85, 18.49, 17.78 dB |
+| HG | ss_hot | 7 | 3.835 / 3.899 dB | 12.77, 16.89, 15.23 dB | 12.68, 16.76, 15.25 dB |
+| HG | ss_cold | 7 | 2.647 / 2.686 dB | 14.75, 19.12, 17.72 dB | 14.71, 19.05, 17.78 dB |
+| HG | ff_cold | 7 | 2.601 / 2.628 dB | 14.75, 19.97, 19.66 dB | 14.73, 19.91, 19.91 dB |
+| HG | ff_hot | 7 | 3.768 / 3.795 dB | 12.86, 17.91, 17.34 dB | 12.84, 17.85, 17.55 dB |
+| LP | tt | 7 | 4.652 / 4.663 dB | 10.33, 12.25, 9.75 dB | 10.32, 12.22, 9.66 dB |
+| LP | ss_hot | 7 | 5.498 / 5.518 dB | 8.93, 10.34, 7.45 dB | 8.91, 10.30, 7.38 dB |
+| LP | ss_cold | 7 | 3.922 / 3.932 dB | 11.14, 12.68, 9.89 dB | 11.12, 12.64, 9.83 dB |
+| LP | ff_cold | 7 | 3.897 / 3.903 dB | 11.62, 14.04, 11.92 dB | 11.61, 14.01, 11.82 dB |
+| LP | ff_hot | 7 | 5.375 / 5.404 dB | 9.61, 11.96, 9.77 dB | 9.59, 11.92, 9.65 dB |
+
+The worst difference in the noise figure at 4 GHz is 0.064 dB (HG, ss_hot), and in S21 0.25 dB (HG, ff_cold,
+6 GHz). Both modes pick code 7 at every corner, as the transistor search does.
 
 ## Mismatch samples
 
 The hg and lp benches carry the same probes, so each mismatch sample builds its own model from its own
 ngspice run and is judged at that model's pick. The probes are `op` and `print` lines in the control
 block, and no element is added to the netlist, so the sample's devices take the same draws as they
-would without them (MISMATCH_CHECK).
+would without them: nf_hg_mismatch reads 4.042 dB at sample 26 both in the sign-off run before the
+probes were added and in the run with them. In all 30 samples the model and the search pick code 7.
 
 ## Trim fault
 
 `tests/faults/trim_msb_4_units.patch` types two of the MSB's positions in each half of the trim row as
 always-on units, in `cells/gen_lna_trim.py`, its sheet and `layout/trim.tcl` alike, so the MSB switches
-4 units and LVS still matches. FAULT_FIGURES
+4 units and LVS still matches. In the faults check of
+`signoff run signoff/peak_null.toml` the trim law reads 5.61 to 5.69 units off (row trim_law) and the
+model's |rho| falls from code 3 to code 4 (row model_rho_monotonic reads 0) at every corner. The model's
+noise figure still agrees with the faulty transistors (0.03 dB at tt, model bench on a patched copy),
+because both read the same netlist; the fault is caught by the trim law that the model reads, not by its agreement.
