@@ -1,7 +1,7 @@
 """Small-signal model of peak-null: S21, S11, noise figure and rho against frequency and trim code."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 import skrf
@@ -50,7 +50,6 @@ class Parameters:
     inductors: dict                                     # name: (node, node, henries)
     trim_current: dict                                  # code: M2's drain current, A
     gm_exponent: float                                  # gm2 ~ I2^n over the codes
-    notes: dict = field(default_factory=dict)
 
     def check(self):
         for name in ("m1", "m2", "m3a", "m3b", "m5"):

@@ -35,6 +35,7 @@ def compare(params, folder):
     s21, nf = transistors(folder, picked)
     predicted = model.sweep(params, GAIN_FREQUENCIES, picked)
     nf_model = model.noise_figure_db(params, model.TEST_FREQUENCY, picked)
+    design = model.design(params, picked)
     steps = np.diff([abs(model_rho[code]) for code in trim.CODES])
     units = {code: trim.ALWAYS_ON * params.trim_current[code] / params.trim_current[0] for code in trim.CODES}
     figures = {
@@ -44,6 +45,9 @@ def compare(params, folder):
         "nf_4g_transistors_db": nf,
         "nf_4g_error_db": abs(nf_model - nf),
         "rho_mag_model": abs(model_rho[picked]),
+        "rho_formula_model": design["rho_formula"],
+        "gain_a_model": abs(design["gain_a"]),
+        "conductance_model_ms": 1e3 * design["conductance"],
         "rho_step_min": float(steps.min()),
         "gm2_exponent": params.gm_exponent,
     }
@@ -51,6 +55,9 @@ def compare(params, folder):
         tag = f"{frequency / 1e9:.0f}g"
         figures[f"s21_{tag}_model_db"] = float(mine)
         figures[f"s21_{tag}_transistors_db"] = theirs
+        ratio = model.response(params, frequency, picked)["rho"]
+        figures[f"rho_mag_{tag}_model"] = abs(ratio)
+        figures[f"rho_deg_{tag}_model"] = float(np.degrees(np.angle(ratio)))
     for code, value in units.items():
         figures[f"m2_units_code{code}"] = value
     terms = model.response(params, model.TEST_FREQUENCY, picked)["noise_terms"]
@@ -90,7 +97,8 @@ def main(argv=None):
 
     for mode, figures in results.items():
         for name, value in figures.items():
-            shown = str(value) if name.endswith("code") else f"{value:.4f}" if name.startswith("rho") else f"{value:.3f}"
+            shown = (str(value) if name.endswith("code") else f"{value:.2f}" if name.startswith("rho_deg")
+                     else f"{value:.4f}" if name.startswith("rho") else f"{value:.3f}")
             print(f"{name}_{mode} = {shown}")
     print(f"nf_4g_error_db = {max(figures['nf_4g_error_db'] for figures in results.values()):.3f}")
     rising = all(figures["rho_step_min"] > 0 for figures in results.values())
