@@ -47,6 +47,7 @@ def compare(params, folder):
         "rho_mag_model": abs(model_rho[picked]),
         "rho_formula_model": design["rho_formula"],
         "gain_a_model": abs(design["gain_a"]),
+        "gain_a_deg_model": float(np.degrees(np.angle(design["gain_a"]))),
         "conductance_model_ms": 1e3 * design["conductance"],
         "rho_step_min": float(steps.min()),
         "gm2_exponent": params.gm_exponent,
@@ -97,7 +98,7 @@ def main(argv=None):
 
     for mode, figures in results.items():
         for name, value in figures.items():
-            shown = (str(value) if name.endswith("code") else f"{value:.2f}" if name.startswith("rho_deg")
+            shown = (str(value) if name.endswith("code") else f"{value:.2f}" if "_deg_" in name
                      else f"{value:.4f}" if name.startswith("rho") else f"{value:.3f}")
             print(f"{name}_{mode} = {shown}")
     print(f"nf_4g_error_db = {max(figures['nf_4g_error_db'] for figures in results.values()):.3f}")

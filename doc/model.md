@@ -87,8 +87,7 @@ At tt in HG and code 7 (bench model of `signoff sim signoff/peak_null.toml model
 extracted), the plan's balance formula with |A| = 3.85, RL1 = 159 ohm and w2/w1 = 1.04 gives
 rho = 1.26, while the model's rho, from the test current as the benches take it, is 1.05 at -15
 degrees at 2 GHz, 0.60 at -64 degrees at 4 GHz and 0.36 at -31 degrees at 6 GHz. A lags by 44 degrees
-at 4 GHz, and the peaked load at d1 rises with frequency while the d2 path falls, so the cancellation
-that holds near 2 GHz is half lost at 4 GHz, where the pick is taken. This is why balance_hg is missed
+at 4 GHz, so the cancellation that holds near 2 GHz is half lost at 4 GHz, where the pick is taken. This is why balance_hg is missed
 at every corner although the static balance sits above 1: a code cannot move rho's frequency
 dependence, which belongs to the d1 and d2 loads.
 
