@@ -1,4 +1,4 @@
-"""IIP3 and 1 dB compression of the model at 4 GHz, from each transistor's cubic term on the linear network."""
+"""IIP3 and 1 dB compression of the model at 4 GHz, from each transistor's cubic term and describing function."""
 
 import argparse
 import csv
@@ -6,7 +6,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,9 +20,16 @@ MARK = "distortion_code"
 FILE = "operating.txt"
 SWEEP_SPAN = 0.06            # V either side of the operating vgs
 SWEEP_STEP = 0.001
+WIDE_STEP = 0.001
+WIDE_SPAN = 0.5              # V either side of the operating gate voltage, at least
 FIT_DEGREE = 5
-A1_TOLERANCE = 0.05          # a1 against the summed gm
+A1_TOLERANCE = 0.05          # a1 and the wide sweep's slope against the summed gm
+PHASE_POINTS = 4096          # samples of one period in the describing function
+SMALL_SWING = 0.001          # V, the describing function's small-signal reference
+ITERATIONS = 200
+SETTLED = 1e-7               # relative change of v(out) and every swing
 COMPRESSION_DB = 1.0
+STOP_DB = 3.0
 TABLE_DBM = range(-40, 1)
 PRINTED_DBM = range(-40, 1, 5)
 VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
@@ -156,8 +163,13 @@ def copies(blocks, operating, codes):
 
 
 # DEVICE SWEEP
-def sweep_deck(header, made, span=SWEEP_SPAN, step=SWEEP_STEP):
-    """One deck that sweeps each copy's gate over +-span around its operating vgs, one file a copy."""
+def sweep_deck(header, made, vdd, span=SWEEP_SPAN, step=SWEEP_STEP, wide_step=WIDE_STEP, wide_span=WIDE_SPAN):
+    """One deck that sweeps each copy's gate over +-span around its operating vgs, and again wide.
+
+    The narrow sweep gives a1..a3. The wide one gives the describing function and runs the gate
+    from 0 V to vdd, further where that falls short of wide_span either side of the operating point.
+    A gate held at vdd through its bias resistor (M3a) swings above vdd.
+    """
     lines = ["* peak-null device sweeps for the distortion model", f'.include "{header}"', ""]
     for item in made:
         for end, letter in (("drain", "d"), ("gate", "g"), ("source", "s"), ("bulk", "b")):
@@ -172,6 +184,12 @@ def sweep_deck(header, made, span=SWEEP_SPAN, step=SWEEP_STEP):
             f"let vgs = v(g_{item.name}) - v(s_{item.name})",
             f"let id = -i(vd_{item.name})",
             f"wrdata sweep_{item.name}.txt vgs id",
+            "destroy all",
+            f"dc vg_{item.name} {min(0.0, gate - wide_span):.9g} {max(vdd, gate + wide_span) + wide_step / 2:.9g} "
+            f"{wide_step:g}",
+            f"let vgs = v(g_{item.name}) - v(s_{item.name})",
+            f"let id = -i(vd_{item.name})",
+            f"wrdata wide_{item.name}.txt vgs id",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -213,6 +231,15 @@ def polynomials(folder, made):
             for item in made}
 
 
+def curves(folder, made):
+    """Every copy's wide sweep as a Curve about its operating vgs, scaled to its whole role."""
+    found = {}
+    for item in made:
+        table = spice.read_wrdata(folder / f"wide_{item.name}.txt", ["vgs", "id"])
+        found[item.name] = Curve(table["vgs"], table["id"] * item.count, item.vgs)
+    return found
+
+
 # WEAK NONLINEARITY
 def role_transfers(params, code, frequency=model.TEST_FREQUENCY):
     """G, the output per volt of source EMF, and each role's (H, Z) at one code.
@@ -235,16 +262,15 @@ def role_transfers(params, code, frequency=model.TEST_FREQUENCY):
 
 
 def cubic_terms(transfers, a3):
-    """Each role's output per EMF cubed: the two-tone product at 2f1-f2 and the one-tone fundamental.
+    """Each role's two-tone product at 2f1-f2 at the output, per EMF cubed.
 
     The a2 terms that mix back to third order through the network are left out.
     """
-    intermod, compression = {}, {}
+    intermod = {}
     for role, (h, z) in transfers.items():
         # A drain current leaves the drain node and enters the source node, so the output sees -Z i
         intermod[role] = -z * 0.75 * a3[role] * h * h * h.conjugate()
-        compression[role] = -z * 0.75 * a3[role] * abs(h) ** 2 * h
-    return intermod, compression
+    return intermod
 
 
 def dbm(watts):
@@ -271,60 +297,184 @@ def iip3_dbm(gain, intermod):
     return available_dbm(math.sqrt(abs(gain) / abs(intermod)))
 
 
-def expands(gain, compression):
-    return (gain * compression.conjugate()).real >= 0
-
-
-def p1db_dbm(gain, compression, drop_db=COMPRESSION_DB):
-    """Input power where |G + C A^2| is drop_db below |G|; None where it never falls that far."""
-    ratio = 10 ** (-drop_db / 20)
-    quadratic = abs(compression) ** 2
-    linear = 2 * (gain * compression.conjugate()).real
-    constant = abs(gain) ** 2 * (1 - ratio ** 2)
-    discriminant = linear ** 2 - 4 * quadratic * constant
-    if quadratic == 0 or linear >= 0 or discriminant < 0:
-        return None
-    squared = (-linear - math.sqrt(discriminant)) / (2 * quadratic)
-    return available_dbm(math.sqrt(squared))
-
-
 def analyse(params, code, a3, frequency=model.TEST_FREQUENCY):
-    """Gain, IIP3, P1dB and each role's part at one code."""
+    """Gain, IIP3 and each role's part at one code."""
     gain, transfers = role_transfers(params, code, frequency)
-    intermod, compression = cubic_terms(transfers, a3)
+    intermod = cubic_terms(transfers, a3)
     total_intermod = sum(intermod.values())
-    total_compression = sum(compression.values())
     magnitudes = sum(abs(value) for value in intermod.values())
     return {
         "code": code,
         "gain": gain,
         "transfers": transfers,
         "intermod": total_intermod,
-        "compression": total_compression,
         "iip3_dbm": iip3_dbm(gain, total_intermod),
-        "p1db_dbm": p1db_dbm(gain, total_compression),
-        "expands": expands(gain, total_compression),
         "share": {role: abs(value) / magnitudes for role, value in intermod.items()},
         "alone_dbm": {role: iip3_dbm(gain, value) for role, value in intermod.items()},
     }
 
 
 def table(figures, powers=TABLE_DBM):
-    """Output per tone and IM3 against available input power per tone."""
+    """Linear output per tone and IM3 against available input power per tone."""
     rows = []
     for power in powers:
         amplitude = emf(power)
         rows.append({
             "pin_dbm": power,
             "pout_linear_dbm": output_dbm(figures["gain"] * amplitude),
-            "pout_dbm": output_dbm(figures["gain"] * amplitude + figures["compression"] * amplitude ** 3),
             "im3_dbm": output_dbm(figures["intermod"] * amplitude ** 3),
         })
     return rows
 
 
+# LARGE SIGNAL
+# Left out: output-stage headroom (vds into triode), id against vds and vbs under signal, harmonics and bias shift
+class BeyondSweep(ValueError):
+    """A gate swing that reaches past the swept curve, with the compression table up to it where known."""
+
+    def __init__(self, message, found=None):
+        super().__init__(message)
+        self.found = found
+
+
+@dataclass
+class Curve:
+    """A role's drain current against its gate-source voltage, and its operating vgs."""
+    vgs: np.ndarray
+    current: np.ndarray
+    bias: float
+
+    def __post_init__(self):
+        self.vgs = np.asarray(self.vgs, dtype=float)
+        self.current = np.asarray(self.current, dtype=float)
+        if self.vgs.ndim != 1 or self.vgs.shape != self.current.shape or self.vgs.size < 2:
+            raise ValueError("curve: voltages and currents differ in shape or are too few")
+        if not (np.all(np.isfinite(self.vgs)) and np.all(np.isfinite(self.current))):
+            raise ValueError("curve: a value is not finite")
+        if np.any(np.diff(self.vgs) <= 0):
+            raise ValueError("curve: vgs does not rise monotonically")
+
+    def transconductance(self, swing, points=PHASE_POINTS):
+        """Fundamental transconductance Gm(V) = (1/(pi V)) * integral of id(bias + V sin t) sin t over a period."""
+        if not swing > 0:
+            raise ValueError(f"describing function: swing {swing} V is not positive")
+        low, high = self.bias - swing, self.bias + swing
+        if low < self.vgs[0] or high > self.vgs[-1]:
+            raise BeyondSweep(f"gate swing {low:.3f} to {high:.3f} V runs past the sweep's "
+                              f"{self.vgs[0]:.3f} to {self.vgs[-1]:.3f} V")
+        phase = 2 * math.pi * (np.arange(points) + 0.5) / points
+        current = np.interp(self.bias + swing * np.sin(phase), self.vgs, self.current)
+        return 2 * float(np.mean(current * np.sin(phase))) / swing
+
+    def small_signal(self):
+        return self.transconductance(SMALL_SWING)
+
+    def ratio(self, swing):
+        """Gm(V) over its small-signal value; swings under SMALL_SWING count as small-signal."""
+        if swing <= SMALL_SWING:
+            return 1.0
+        return self.transconductance(swing) / self.small_signal()
+
+
+def settle(params, code, compressing, amplitude, start, frequency=model.TEST_FREQUENCY,
+           iterations=ITERATIONS, settled=SETTLED):
+    """v(out) and each role's |vgs| at one source EMF, each compressing role's gm scaled by its Gm(|vgs|).
+
+    The model's own gm is scaled by the curve's Gm(V) over its small-signal value, so that at low
+    power the gain is the model's. Roles not in ``compressing`` keep their gm. The gm follow the
+    swings of the last pass until v(out) and every swing move less than ``settled``, relatively.
+    """
+    def ratios(swings):
+        found = {}
+        for role, curve in compressing.items():
+            try:
+                found[role] = curve.ratio(swings[role])
+            except BeyondSweep as problem:
+                raise BeyondSweep(f"{role}'s {problem}") from None
+        return found
+
+    at = model.at_code(params, code)
+    swings = dict(start)
+    previous = None
+    for _ in range(iterations):
+        devices = dict(at.devices)
+        for role, ratio in ratios(swings).items():
+            devices[role] = replace(devices[role], gm=devices[role].gm * ratio)
+        net = model.Network(replace(at, devices=devices), frequency)
+        voltages = net.solve(net.vector("x") * amplitude / model.RS)
+        state = {"out": voltages[net.index["out"]]}
+        for role in ROLES:
+            device = devices[role]
+            gate = 0j if device.gate == model.GROUND else voltages[net.index[device.gate]]
+            source = 0j if device.source == model.GROUND else voltages[net.index[device.source]]
+            state[role] = gate - source
+        swings = {role: abs(state[role]) for role in ROLES}
+        if previous is not None and all(abs(state[name] - previous[name]) <= settled * abs(state[name])
+                                        for name in state):
+            return state["out"], swings, ratios(swings)
+        previous = state
+    raise RuntimeError(f"code {code}: the gm and swings did not settle in {iterations} passes at "
+                       f"{available_dbm(amplitude):.2f} dBm")
+
+
+def compression(params, code, compressing, frequency=model.TEST_FREQUENCY, powers=TABLE_DBM,
+                drop_db=COMPRESSION_DB, stop_db=STOP_DB):
+    """Output against available input power by the describing functions, and the 1 dB compression point.
+
+    The table runs up the powers until the gain is stop_db down. A swing past a sweep ends the
+    table where the gain is already drop_db down, and fails otherwise, with the table so far.
+    """
+    linear = role_transfers(params, code, frequency)
+    small = 20 * math.log10(2 * abs(linear[0]))
+    rows, ended = [], None
+    start = {role: abs(h) for role, (h, _) in linear[1].items()}
+    reached = 1.0
+    for power in powers:
+        amplitude = emf(power)
+        # Each power starts from the swings of the last, scaled up with the drive
+        start = {role: value * amplitude / reached for role, value in start.items()}
+        try:
+            out, swings, ratios = settle(params, code, compressing, amplitude, start, frequency)
+        except BeyondSweep as problem:
+            ended = f"{power} dBm, {problem}"
+            if rows and rows[-1]["drop_db"] >= drop_db:
+                break
+            found = {"gain_db": small, "rows": rows, "p1db_dbm": None, "ended": ended}
+            raise BeyondSweep(f"code {code} at {power} dBm, before the gain is {drop_db:g} dB down: "
+                              f"{problem}", found) from None
+        gain = 20 * math.log10(2 * abs(out) / amplitude)
+        rows.append({"pin_dbm": power, "pout_dbm": output_dbm(out), "gain_db": gain, "drop_db": small - gain,
+                     "swings": swings, "ratios": ratios})
+        start, reached = swings, amplitude
+        if rows[-1]["drop_db"] >= stop_db:
+            break
+    return {"gain_db": small, "rows": rows, "p1db_dbm": crossing(rows, drop_db), "ended": ended}
+
+
+def crossing(rows, drop_db=COMPRESSION_DB):
+    """Input power where the gain first falls drop_db below small-signal, linear between grid points."""
+    for before, after in zip(rows, rows[1:]):
+        if after["drop_db"] >= drop_db > before["drop_db"]:
+            part = (drop_db - before["drop_db"]) / (after["drop_db"] - before["drop_db"])
+            return before["pin_dbm"] + part * (after["pin_dbm"] - before["pin_dbm"])
+    if rows and rows[0]["drop_db"] >= drop_db:
+        raise ValueError(f"the gain is already {rows[0]['drop_db']:.2f} dB down at {rows[0]['pin_dbm']} dBm")
+    return None
+
+
 # BENCH
-def run_mode(mode, folder, header, netlist_path, temp, blocks, minutes):
+def alone(params, code, role, curve):
+    """P1dB with only one role compressing, or the reason that it has none."""
+    try:
+        found = compression(params, code, {role: curve})
+    except BeyondSweep as problem:
+        return None, f"its swing runs past the sweep at {problem.found['ended']}"
+    if found["p1db_dbm"] is None:
+        return None, f"the gain falls less than {COMPRESSION_DB:g} dB up to {found['rows'][-1]['pin_dbm']} dBm"
+    return found["p1db_dbm"], None
+
+
+def run_mode(mode, folder, header, netlist_path, temp, vdd, blocks, minutes):
     """The amplifier's probes, the device sweeps and the figures of one mode."""
     place = folder / mode
     place.mkdir(exist_ok=True)
@@ -340,29 +490,53 @@ def run_mode(mode, folder, header, netlist_path, temp, blocks, minutes):
 
     made = copies(blocks, read_operating(place / FILE), codes)
     sweep = place / "sweep.sp"
-    sweep.write_text(sweep_deck(header, made))
+    sweep.write_text(sweep_deck(header, made, vdd))
     spice.run(sweep, place, minutes)
     fitted = polynomials(place, made)
+    wide = curves(place, made)
 
     results = {}
     for code in codes:
         chosen = [item for item in made if item.code == code]
-        checks = {item.role: fitted[item.name].a1 / item.gm for item in chosen}
         figures = analyse(params, code, {item.role: fitted[item.name].a3 for item in chosen})
-        figures["a1_gm"] = checks
+        figures["a1_gm"] = {item.role: fitted[item.name].a1 / item.gm for item in chosen}
+        figures["slope_gm"] = {item.role: wide[item.name].small_signal() / item.gm for item in chosen}
         figures["a3"] = {item.role: fitted[item.name].a3 for item in chosen}
+        parts = {item.role: wide[item.name] for item in chosen}
+        # Where no role's sweep reaches the 1 dB point, the table up to there is the record
+        try:
+            figures["compression"] = compression(params, code, parts)
+        except BeyondSweep as problem:
+            if not problem.found or not problem.found["rows"]:
+                raise
+            figures["compression"] = problem.found
+        figures["alone_p1db"] = {role: alone(params, code, role, curve) for role, curve in parts.items()}
         results[code] = figures
     return picked, results
+
+
+def rows(figures, powers=None):
+    """The compression table joined to the linear output and IM3, on the powers that it reached."""
+    linear = {row["pin_dbm"]: row for row in table(figures)}
+    joined = []
+    for row in figures["compression"]["rows"]:
+        if powers is None or row["pin_dbm"] in powers:
+            joined.append({**row, **linear[row["pin_dbm"]]})
+    return joined
 
 
 def write_table(path, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["mode", "code", "pin_dbm", "pout_linear_dbm", "pout_dbm", "im3_dbm"])
+        writer.writerow(["mode", "code", "pin_dbm", "pout_linear_dbm", "pout_dbm", "gain_db", "drop_db", "im3_dbm",
+                         *(f"gm_ratio_{role}" for role in ROLES), *(f"vgs_{role}_v" for role in ROLES)])
         for mode, (picked, by_code) in results.items():
-            for row in table(by_code[picked]):
-                writer.writerow([mode, picked, row["pin_dbm"], *(f"{row[name]:.3f}" for name in
-                                                               ("pout_linear_dbm", "pout_dbm", "im3_dbm"))])
+            for row in rows(by_code[picked]):
+                writer.writerow([mode, picked, row["pin_dbm"],
+                                 *(f"{row[name]:.3f}" for name in
+                                   ("pout_linear_dbm", "pout_dbm", "gain_db", "drop_db", "im3_dbm")),
+                                 *(f"{row['ratios'][role]:.4f}" for role in ROLES),
+                                 *(f"{row['swings'][role]:.4f}" for role in ROLES)])
 
 
 def report(mode, picked, by_code):
@@ -370,28 +544,52 @@ def report(mode, picked, by_code):
         tag = mode if code == picked else f"{mode}_code{code}"
         for role, ratio in figures["a1_gm"].items():
             print(f"a1_gm_error_{role}_{tag}_pct = {100 * (ratio - 1):.4f}")
+        for role, ratio in figures["slope_gm"].items():
+            print(f"wide_slope_gm_error_{role}_{tag}_pct = {100 * (ratio - 1):.4f}")
         for role, value in figures["a3"].items():
             print(f"a3_{role}_{tag} = {value:.5g}")
         for role, (h, _) in figures["transfers"].items():
             print(f"vgs_per_emf_{role}_{tag} = {abs(h):.3f}")
         print(f"gain_model_{tag}_db = {20 * math.log10(2 * abs(figures['gain'])):.3f}")
         print(f"iip3_model_{tag}_dbm = {figures['iip3_dbm']:.3f}")
-        if figures["p1db_dbm"] is not None:
-            print(f"p1db_model_{tag}_dbm = {figures['p1db_dbm']:.3f}")
-        elif figures["expands"]:
-            print(f"p1db_model_{tag}: the cubic term expands the gain, no compression point")
-        else:
-            print(f"p1db_model_{tag}: the cubic term turns the phase but never takes 1 dB off the gain")
         for role in ROLES:
             print(f"im3_share_{role}_{tag} = {figures['share'][role]:.3f}")
             print(f"iip3_alone_{role}_{tag}_dbm = {figures['alone_dbm'][role]:.3f}")
         leader = max(ROLES, key=lambda role: figures["share"][role])
         print(f"largest IM3 part at {tag}: {leader}")
 
+        compressed = figures["compression"]
+        table_rows = compressed["rows"]
+        p1db = compressed["p1db_dbm"]
+        if p1db is None:
+            last = table_rows[-1]
+            print(f"p1db_model_{tag}: none, the gain is {-last['drop_db']:+.2f} dB from small-signal at "
+                  f"{last['pin_dbm']} dBm" + (f", and at {compressed['ended']}" if compressed["ended"] else ""))
+        else:
+            print(f"p1db_model_{tag}_dbm = {p1db:.3f}")
+            pins = [row["pin_dbm"] for row in table_rows]
+            for role in ROLES:
+                ratio = np.interp(p1db, pins, [row["ratios"][role] for row in table_rows])
+                swing = np.interp(p1db, pins, [row["swings"][role] for row in table_rows])
+                print(f"gm_ratio_at_p1db_{role}_{tag} = {ratio:.4f}")
+                print(f"vgs_at_p1db_{role}_{tag}_v = {swing:.4f}")
+        if compressed["ended"] and p1db is not None:
+            print(f"compression table at {tag} ends at {compressed['ended']}")
+        for role, (value, reason) in figures["alone_p1db"].items():
+            if value is None:
+                print(f"p1db_alone_{role}_{tag}: none, {reason}")
+            else:
+                print(f"p1db_alone_{role}_{tag}_dbm = {value:.3f}")
+        reached = {role: value for role, (value, _) in figures["alone_p1db"].items() if value is not None}
+        if reached:
+            print(f"first to compress at {tag}: {min(reached, key=reached.get)}")
+
     print(f"{mode} at code {picked}, per tone")
-    print(f"{'pin_dbm':>8} {'pout_linear_dbm':>16} {'pout_dbm':>9} {'im3_dbm':>8}")
-    for row in table(by_code[picked], PRINTED_DBM):
-        print(f"{row['pin_dbm']:>8} {row['pout_linear_dbm']:>16.2f} {row['pout_dbm']:>9.2f} {row['im3_dbm']:>8.2f}")
+    print(f"{'pin_dbm':>8} {'pout_linear_dbm':>16} {'pout_dbm':>9} {'gain_db':>8} {'im3_dbm':>8} "
+          + " ".join(f"{'gm_' + role:>7}" for role in ROLES))
+    for row in rows(by_code[picked], PRINTED_DBM):
+        print(f"{row['pin_dbm']:>8} {row['pout_linear_dbm']:>16.2f} {row['pout_dbm']:>9.2f} {row['gain_db']:>8.2f} "
+              f"{row['im3_dbm']:>8.2f} " + " ".join(f"{row['ratios'][role]:>7.3f}" for role in ROLES))
 
 
 def main(argv=None):
@@ -402,6 +600,7 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as problem:
         sys.exit(f"distortion: sign-off environment incomplete: {problem}")
 
@@ -409,18 +608,21 @@ def main(argv=None):
     try:
         blocks = probes.find(netlist.read([netlist_path, spbench.TOP]))
         for mode in MODES:
-            results[mode] = run_mode(mode, folder, header, netlist_path, temp, blocks, arguments.minutes)
+            results[mode] = run_mode(mode, folder, header, netlist_path, temp, vdd, blocks, arguments.minutes)
         write_table(folder / "distortion.csv", results)
     except (RuntimeError, ValueError) as problem:
         sys.exit(f"distortion: {problem}")
 
     for mode, (picked, by_code) in results.items():
         report(mode, picked, by_code)
-    worst = max(abs(ratio - 1) for _, by_code in results.values()
-                for figures in by_code.values() for ratio in figures["a1_gm"].values())
-    print(f"a1_gm_error_max_pct = {100 * worst:.4f}")
-    if worst > A1_TOLERANCE:
-        sys.exit(f"distortion: a device sweep's a1 is {100 * worst:.1f}% off its role's gm in the amplifier")
+    worst = {}
+    for key, name in (("a1_gm", "a1_gm"), ("slope_gm", "wide_slope_gm")):
+        worst[name] = max(abs(ratio - 1) for _, by_code in results.values()
+                          for figures in by_code.values() for ratio in figures[key].values())
+        print(f"{name}_error_max_pct = {100 * worst[name]:.4f}")
+    name = max(worst, key=worst.get)
+    if worst[name] > A1_TOLERANCE:
+        sys.exit(f"distortion: a device sweep's {name} is {100 * worst[name]:.1f}% off its role's gm in the amplifier")
 
 
 if __name__ == "__main__":
