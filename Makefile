@@ -88,13 +88,17 @@ crossings: venv netlists layout
 		--out build/crossings; status=$$?; \
 	$(PYTHON) -m peaknull.crossings build/crossings/spec/values.csv --command "make crossings" && exit $$status
 
-# Outside CI: the model's S21 and noise figure by code at the five corners, and Touchstone files with
-# noise parameters of the extracted core at the model's code (CODE=N for another), typed out as doc/records.md.
+# Outside CI: the model's S21 and noise figure by code at the five corners, its IIP3 and compression at tt
+# beside the transistors' two tones, and Touchstone files with noise parameters of the extracted core at
+# the model's code (CODE=N for another), typed out as doc/records.md.
 records: venv netlists layout
-	rm -rf build/records
+	rm -rf build/records build/records_tt
 	signoff sim benches/records/records.toml model_records touchstone_hg touchstone_lp -D code=$(CODE) \
 		--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4 --out build/records; status=$$?; \
+	signoff sim benches/records/records.toml distortion iip3 --corner tt --samples 0 -j 2 \
+		--out build/records_tt || status=1; \
 	mkdir -p build/records/touchstone && cp build/records/spec/touchstone_*/*/*.s2p build/records/touchstone/; \
+	cp -r build/records_tt/spec/distortion build/records_tt/spec/iip3 build/records/spec/; \
 	$(PYTHON) -m peaknull.records_doc build/records --command "make records" > build/records/records.md \
 		&& mv build/records/records.md doc/records.md && exit $$status
 

@@ -1,6 +1,7 @@
 """Types out doc/records.md from a make records run folder."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -52,6 +53,48 @@ def touchstone_table(run):
     return lines + [""]
 
 
+def power(values, text, name):
+    """A figure in dBm, or the reason that the log gives for having none."""
+    if name in values:
+        return f"{runs.number(values, name, 'distortion log'):.2f} dBm"
+    reason = next((line.split(":", 1)[1].strip() for line in text.splitlines()
+                   if line.startswith(name.removesuffix("_dbm") + ":")), None)
+    if reason is None:
+        raise ValueError(f"distortion log: no {name} and no reason for its absence")
+    return f"none ({reason})"
+
+
+def linearity(run):
+    path = runs.folder(run, "distortion", "tt") / "command.log"
+    values = runs.log_values(path)
+    text = path.read_text()
+    two_tone = runs.folder(run, "iip3", "tt") / "post.log"
+    measured = runs.number(runs.log_values(two_tone), "iip3_dbm", two_tone)
+    lines = ["## Linearity at tt", "",
+             "The model's IIP3 comes from the third-order coefficients of each signal-path device's swept "
+             "curve, carried through the model's network; its 1 dB compression point from the devices' "
+             "describing functions on the same network (`peaknull/distortion.py`, bench distortion). The "
+             "transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, "
+             "on the extracted core.", "",
+             "| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part |",
+             "|---|---|---|---|---|"]
+    for mode in runs.MODES:
+        found = re.search(rf"^{mode} at code (\d), per tone$", text, re.M)
+        if not found:
+            raise ValueError(f"{path}: no line '{mode} at code N, per tone'")
+        picked = int(found[1])
+        for tag, code in ((mode, "model's"), (f"{mode}_code4", "4")):
+            shares = {role: runs.number(values, f"im3_share_{role}_{tag}", path)
+                      for role in ("m1", "m2", "m3a", "m3b", "m5")}
+            leader = max(shares, key=shares.get)
+            shown = "4" if code == "4" else str(picked)
+            lines.append(f"| {mode.upper()} | {shown} | {power(values, text, f'iip3_model_{tag}_dbm')} | "
+                         f"{power(values, text, f'p1db_model_{tag}_dbm')} | {leader.upper()}, "
+                         f"{100 * shares[leader]:.0f}% |")
+    lines += ["", f"The transistors read IIP3 = {measured:.2f} dBm (HG, code 4).", ""]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the out folder of make records")
@@ -65,6 +108,7 @@ def main(argv=None):
             for corner in runs.CORNERS:
                 path = runs.folder(arguments.run, "model_records", corner) / "command.log"
                 lines += code_table(runs.log_values(path), path, mode, corner)
+        lines += linearity(arguments.run)
         lines += touchstone_table(arguments.run)
     except ValueError as problem:
         sys.exit(f"records_doc: {problem}")

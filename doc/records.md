@@ -139,6 +139,19 @@ S21 is the least and the noise figure the largest over 2 to 6 GHz. Each code's f
 | 6 | 9.49 | 5.99 | 5.47 |
 | 7* | 9.61 | 5.88 | 5.38 |
 
+## Linearity at tt
+
+The model's IIP3 comes from the third-order coefficients of each signal-path device's swept curve, carried through the model's network; its 1 dB compression point from the devices' describing functions on the same network (`peaknull/distortion.py`, bench distortion). The transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, on the extracted core.
+
+| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part |
+|---|---|---|---|---|
+| HG | 7 | -10.10 dBm | none (none, the gain is +2.85 dB from small-signal at -12 dBm, and at -11 dBm, m5's gate swing -0.021 to 1.174 V runs past the sweep's 0.000 to 1.200 V) | M5, 78% |
+| HG | 4 | -9.82 dBm | none (none, the gain is +2.77 dB from small-signal at -12 dBm, and at -11 dBm, m5's gate swing -0.000 to 1.154 V runs past the sweep's 0.000 to 1.200 V) | M5, 78% |
+| LP | 7 | -10.74 dBm | none (none, the gain is +4.90 dB from small-signal at -10 dBm, and at -9 dBm, m5's gate swing -0.036 to 1.078 V runs past the sweep's 0.000 to 1.200 V) | M5, 83% |
+| LP | 4 | -10.31 dBm | none (none, the gain is +4.71 dB from small-signal at -10 dBm, and at -9 dBm, m5's gate swing -0.008 to 1.050 V runs past the sweep's 0.000 to 1.200 V) | M5, 82% |
+
+The transistors read IIP3 = -8.91 dBm (HG, code 4).
+
 ## Touchstone files
 
 Each corner and mode is written as `build/records/touchstone/peak_null_MODE_CORNER_codeK.s2p` (not committed), with the 100 fF pads at both ports and the noise parameters referred to 290 K. The check column is the largest difference over 2 to 6 GHz between the 50-ohm noise figure computed from the file's noise parameters and the `.noise` run on the same netlist.
