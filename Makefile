@@ -113,7 +113,7 @@ budget: venv netlists layout
 		build/signoff/peak_null.sim.budget_lp/spec/budget_lp/tt/command.log
 
 # Both read a finished sign-off run, the one of make signoff unless RUN names another folder.
-plots: venv
+plots: venv picture
 	$(PYTHON) -m peaknull.plots $(RUN)
 
 datasheet-tables: venv

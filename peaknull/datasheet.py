@@ -19,7 +19,8 @@ def spec_table(report):
     if not found:
         raise ValueError("report: no spec rows")
     for name, value, limit, corner, status in found:
-        shown = core if limit else ""
+        # The model bench's rows judge the model against the transistors of the same run
+        shown = (f"model, {core}" if name.startswith("model_") else core) if limit else ""
         lines.append(f"| {name} | {limit} | {value} | {corner} | {shown} | {'met' if status == 'pass' else 'unmet'} |")
     return lines
 

@@ -65,3 +65,10 @@ def test_missing_power_fails(run):
     path.write_text(path.read_text().replace("power_lp_mw", "power_lp_w"))
     with pytest.raises(SystemExit, match="power_lp_mw"):
         datasheet.main([str(run)])
+
+
+def test_model_rows_name_the_model(run):
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append(
+        {"name": "model_nf", "status": "pass", "text": "0.064 dB (at most 0.5) at ss_hot"})
+    assert "| model_nf | at most 0.5 | 0.064 dB | ss_hot | model, extracted | met |" in datasheet.spec_table(report)
