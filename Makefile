@@ -13,7 +13,7 @@ CROSSING_BENCHES := hg lp replicas blk_cg blk_cs blk_sum blk_buf blk_bias blk_tr
 RUN ?= build/signoff/peak_null
 CODE ?= model
 
-.PHONY: all venv netlists layout picture rules test signoff tt corners crossings records peaking budget plots datasheet-tables clean
+.PHONY: all venv netlists layout picture rules test signoff tt corners crossings records peaking budget plots datasheet datasheet-tables clean
 
 all: venv netlists
 
@@ -115,6 +115,10 @@ budget: venv netlists layout
 # Both read a finished sign-off run, the one of make signoff unless RUN names another folder.
 plots: venv picture
 	$(PYTHON) -m peaknull.plots $(RUN)
+
+# The datasheet's tables, rewritten in place between their markers
+datasheet: venv
+	$(PYTHON) -m peaknull.datasheet $(RUN) --fill doc/datasheet.md
 
 datasheet-tables: venv
 	$(PYTHON) -m peaknull.datasheet $(RUN)

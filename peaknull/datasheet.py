@@ -78,25 +78,47 @@ def model_table(run):
     return lines
 
 
+def parts(run):
+    return {
+        "spec": spec_table(runs.report(run)),
+        "noise": noise_table(run),
+        "model": model_table(run),
+        "power": power_table(run),
+    }
+
+
 def tables(run):
-    """The three tables as markdown text, each under a heading."""
-    parts = [
-        ("Specification rows", spec_table(runs.report(run))),
-        ("Noise figure before and after trim", noise_table(run)),
-        ("Model against transistors", model_table(run)),
-        ("Supply power", power_table(run)),
-    ]
-    return "\n\n".join(f"### {heading}\n\n" + "\n".join(lines) for heading, lines in parts) + "\n"
+    """The tables as markdown text, each under a heading."""
+    headings = {"spec": "Specification rows", "noise": "Noise figure before and after trim",
+                "model": "Model against transistors", "power": "Supply power"}
+    return "\n\n".join(f"### {headings[name]}\n\n" + "\n".join(lines)
+                       for name, lines in parts(run).items()) + "\n"
+
+
+def fill(path, run):
+    """Rewrites each block between <!-- begin NAME --> and <!-- end NAME --> of a document."""
+    text = Path(path).read_text()
+    for name, lines in parts(run).items():
+        begin, end = f"<!-- begin {name} -->", f"<!-- end {name} -->"
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise ValueError(f"{path}: needs one '{begin}' before one '{end}'")
+        head, rest = text.split(begin)
+        text = head + begin + "\n" + "\n".join(lines) + "\n" + end + rest.split(end, 1)[1]
+    Path(path).write_text(text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, nargs="?", default=Path("build/signoff/peak_null"),
                         help="folder of a finished sign-off run")
+    parser.add_argument("--fill", type=Path, help="a document whose marked blocks take the tables")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.fill:
+            fill(arguments.fill, arguments.run)
+            return
         text = tables(arguments.run)
-    except ValueError as problem:
+    except (OSError, ValueError) as problem:
         sys.exit(f"datasheet: {problem}")
     print(text, end="")
 

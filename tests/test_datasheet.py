@@ -72,3 +72,21 @@ def test_model_rows_name_the_model(run):
     report["checks"]["spec"]["items"].append(
         {"name": "model_nf", "status": "pass", "text": "0.064 dB (at most 0.5) at ss_hot"})
     assert "| model_nf | at most 0.5 | 0.064 dB | ss_hot | model, extracted | met |" in datasheet.spec_table(report)
+
+
+def test_fill_rewrites_marked_blocks(run, tmp_path):
+    document = tmp_path / "datasheet.md"
+    blocks = "".join(f"## {name}\n<!-- begin {name} -->\nstale text\n<!-- end {name} -->\n"
+                     for name in ("spec", "noise", "model", "power"))
+    document.write_text("# Datasheet\n" + blocks + "tail\n")
+    datasheet.fill(document, run)
+    text = document.read_text()
+    assert "stale text" not in text and text.endswith("tail\n")
+    assert "| HG | 12.500 mW |" in text
+
+
+def test_fill_without_markers_fails(run, tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text("# Datasheet\n<!-- begin spec -->\n")
+    with pytest.raises(ValueError, match="begin"):
+        datasheet.fill(document, run)

@@ -10,8 +10,8 @@ buffer's choke) are lumped parts outside the drawn core, with a Q of 10 at 4 GHz
 
 Every figure below comes from `signoff run signoff/peak_null.toml` on the extracted core (lna_core)
 with lna_buf and lna_bias as schematics, at the code that the model picks, unless its line names
-another run. The tables of rows, noise figure, model and power are typed out by
-`make datasheet-tables` from that run.
+another run. The tables of rows, noise figure, model and power are typed into this file by
+`make datasheet` from that run.
 
 ## Pins
 
@@ -45,6 +45,7 @@ ss_cold at 1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-se
 tt for nf_hg_mismatch. Band figures are the worst over 2 to 6 GHz; k and delta over 0.1 to 20 GHz and
 the eight codes. The stretch rows gate nothing.
 
+<!-- begin spec -->
 | row | limit | worst figure | corner | source | verdict |
 |---|---|---|---|---|---|
 | s21_hg | at least 12 | 12.68 dB | ss_hot | extracted | met |
@@ -63,7 +64,7 @@ the eight codes. The stretch rows gate nothing.
 | function_tt | at least 12 | 18.25 dB | tt | extracted | met |
 | function | at least 12 | 16.26 dB | ss_hot | extracted | met |
 | quiet | at most 1 | 1.516e-05 mV | ss_hot | extracted | met |
-| model_nf | at most 0.5 | 0.064 dB | ss_hot | extracted | met |
+| model_nf | at most 0.5 | 0.064 dB | ss_hot | model, extracted | met |
 | cx_max | at most 0.45 | 0.05274 pF | ff_hot | extracted | met |
 | gx_min | at least 18 | 10.87 mS | ss_hot | extracted | unmet |
 | balance_hg | at most 0.1 | 0.4959 | ss_hot | extracted | unmet |
@@ -77,18 +78,20 @@ the eight codes. The stretch rows gate nothing.
 | code_pulls | at most 5 | 1.917 uA | ff_cold | extracted | met |
 | sum_margin | at least 0.15 | 0.1546 V | ss_cold | extracted | met |
 | trim_law | at most 1 | 0.1613 units | ff_hot | extracted | met |
-| model_rho_monotonic | at least 1 | 1 | tt | extracted | met |
+| model_rho_monotonic | at least 1 | 1 | tt | model, extracted | met |
 | trim_monotonic | at least 1 | 1 | tt | extracted | met |
 | pins_open_mode | at least 1 | 1 | tt | extracted | met |
 | pins_open_code | at least 4, at most 4 | 4 | tt | extracted | met |
 | iip3 (stretch) | at least -8 | -8.91 dBm | tt | extracted | unmet |
 | nf_4g (stretch) | at most 4 | 3.176 dB | tt | extracted | met |
+<!-- end spec -->
 
 ## Noise figure before and after trim
 
 Worst over 2 to 6 GHz before trim (code 4) and after it (the model's code), and at 4 GHz after trim.
 The model and the transistor search pick the same code at every corner and in every mismatch sample.
 
+<!-- begin noise -->
 | mode | corner | model's code | search's code | worst NF before trim (code 4) | worst NF after trim | NF after trim at 4 GHz |
 |---|---|---|---|---|---|---|
 | HG | tt | 7 | 7 | 4.122 dB | 3.892 dB | 3.176 dB |
@@ -101,6 +104,7 @@ The model and the transistor search pick the same code at every corner and in ev
 | LP | ss_cold | 7 | 7 | 4.839 dB | 4.483 dB | 3.932 dB |
 | LP | ff_cold | 7 | 7 | 4.628 dB | 4.325 dB | 3.903 dB |
 | LP | ff_hot | 7 | 7 | 6.281 dB | 5.934 dB | 5.404 dB |
+<!-- end noise -->
 
 On the extracted core |rho| is 0.50 to 0.71 in HG and about 0.4 in LP, under 1 at every code, so both
 picks sit at code 7, the end of the trim's range, and the HG balance row is missed (see below).
@@ -113,6 +117,7 @@ extracted netlist. Its noise figure at 4 GHz is within 0.064 dB of the extracted
 corner (row model_nf, at most 0.5 dB). The model's S21 at 2, 4 and 6 GHz sits beside the transistors'
 at the same code:
 
+<!-- begin model -->
 | mode | corner | code | NF at 4 GHz, model / transistors | S21 at 2, 4, 6 GHz, model | S21 at 2, 4, 6 GHz, transistors |
 |---|---|---|---|---|---|
 | HG | tt | 7 | 3.144 / 3.176 dB | 13.88, 18.57, 17.63 dB | 13.85, 18.49, 17.78 dB |
@@ -125,6 +130,7 @@ at the same code:
 | LP | ss_cold | 7 | 3.922 / 3.932 dB | 11.14, 12.68, 9.89 dB | 11.12, 12.64, 9.83 dB |
 | LP | ff_cold | 7 | 3.897 / 3.903 dB | 11.62, 14.04, 11.92 dB | 11.61, 14.01, 11.82 dB |
 | LP | ff_hot | 7 | 5.375 / 5.404 dB | 9.61, 11.96, 9.77 dB | 9.59, 11.92, 9.65 dB |
+<!-- end model -->
 
 ## Gain and noise budget
 
@@ -139,10 +145,12 @@ buffer grow toward 6 GHz.
 
 Idle supply power at tt and code 7, the highest current, with IREF's source counted (bench tran):
 
+<!-- begin power -->
 | mode | supply power at tt |
 |---|---|
 | HG | 12.728 mW |
 | LP | 6.915 mW |
+<!-- end power -->
 
 ## Settling
 
