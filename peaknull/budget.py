@@ -1,7 +1,6 @@
 """Gain and noise budget of the whole amplifier at code 4, node by node and device by device."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -144,9 +143,8 @@ def main(argv=None):
     parser.add_argument("mode", choices=("hg", "lp"))
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        bench = spice.environment("budget")
+        folder, header, netlist_path, temp = bench.folder, bench.header, bench.netlist, bench.temp
         path = folder / f"budget_{arguments.mode}.sp"
         path.write_text(deck(arguments.mode, header, netlist_path, temp))
         spice.run(path, folder, 10)

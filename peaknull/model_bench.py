@@ -1,9 +1,7 @@
 """The model against the transistors at one corner: its pick, noise figure and S21 in both modes."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -72,12 +70,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--minutes", type=float, default=20)
     arguments = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"model: sign-off environment incomplete: {problem}")
+    bench = spice.environment("model")
+    folder, header, netlist_path, temp = bench.folder, bench.header, bench.netlist, bench.temp
 
     results = {}
     try:

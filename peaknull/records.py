@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -39,12 +38,8 @@ def model_parameters(mode, folder, header, netlist_path, temp, minutes=10):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"records: sign-off environment incomplete: {problem}")
+    bench = spice.environment("records")
+    folder, header, netlist_path, temp = bench.folder, bench.header, bench.netlist, bench.temp
 
     try:
         for mode in MODES:

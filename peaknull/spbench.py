@@ -1,7 +1,6 @@
 """S-parameter and noise bench of the whole amplifier, one mode, all eight codes."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -177,12 +176,8 @@ def main(argv=None):
     parser.add_argument("mode", choices=("hg", "lp"))
     parser.add_argument("--minutes", type=float, default=20)
     arguments = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"spbench: sign-off environment incomplete: {problem}")
+    bench = spice.environment("spbench")
+    folder, header, netlist_path, temp = bench.folder, bench.header, bench.netlist, bench.temp
 
     path = folder / f"{arguments.mode}.sp"
     try:

@@ -1,5 +1,7 @@
 import math
+import os
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +19,26 @@ FAILURE_MARKS = (
     "is not available or has zero length",
     "failed!",
 )
+
+
+@dataclass
+class Environment:
+    """What signoff hands a command bench: its run folder, the corner's header and the netlists."""
+    folder: Path
+    header: str
+    netlist: str
+    temp: float
+    corner: str
+
+
+def environment(tool):
+    """The sign-off environment of a command bench; exits with ``tool``'s name when it is incomplete."""
+    try:
+        return Environment(folder=Path(os.environ["SIGNOFF_DIR"]), header=os.environ["SIGNOFF_HEADER"],
+                           netlist=os.environ["SIGNOFF_NETLIST"], temp=float(os.environ["SIGNOFF_TEMP"]),
+                           corner=os.environ.get("SIGNOFF_CORNER", ""))
+    except (KeyError, ValueError) as problem:
+        raise SystemExit(f"{tool}: sign-off environment incomplete: {problem}") from None
 
 
 def read_wrdata(path, names):

@@ -1,7 +1,6 @@
 """Touchstone file of the whole amplifier at one mode and code, with its noise parameters."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -149,13 +148,10 @@ def main(argv=None):
                         help="trim code 0 to 7, or model (default) for the model's pick at this corner")
     parser.add_argument("--minutes", type=float, default=10)
     arguments = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"touchstone: sign-off environment incomplete: {problem}")
+    bench = spice.environment("touchstone")
+    folder, header, netlist, corner, temp = bench.folder, bench.header, bench.netlist, bench.corner, bench.temp
+    if not corner:
+        sys.exit("touchstone: sign-off environment incomplete: no SIGNOFF_CORNER")
 
     mode = arguments.mode
     try:
