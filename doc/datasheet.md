@@ -109,6 +109,17 @@ The model and the transistor search pick the same code at every corner and in ev
 On the extracted core |rho| is 0.50 to 0.71 in HG and about 0.4 in LP, under 1 at every code, so both
 picks sit at code 7, the end of the trim's range, and the HG balance row is missed (see below).
 
+## Curves
+
+S21, S11 and the noise figure against frequency at every corner in both modes at the model's code, and
+the noise figure against code, from the hg and lp benches of the same run (drawn by `make plots`).
+
+![S21 and S11 at every corner](sparameters.png)
+
+![Noise figure at every corner](noise_figure.png)
+
+![Noise figure against code](noise_code.png)
+
 ## Model
 
 The model of gain, noise and cancellation (`peaknull/model.py`, equations in `doc/model.md`) takes its
