@@ -1,4 +1,4 @@
-"""IIP3 and 1 dB compression of the model at 4 GHz, from each transistor's cubic term and describing function."""
+"""IIP3 and 1 dB compression of the model at 4 GHz, from each transistor's cubic term and its describing function."""
 
 import argparse
 import csv
@@ -10,6 +10,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 from . import model, netlist, probes, spbench, spice, trim
 
@@ -20,14 +21,17 @@ MARK = "distortion_code"
 FILE = "operating.txt"
 SWEEP_SPAN = 0.06            # V either side of the operating vgs
 SWEEP_STEP = 0.001
-WIDE_STEP = 0.001
-WIDE_SPAN = 0.5              # V either side of the operating gate voltage, at least
+GRID_STEP = 0.005
+GATE_SPAN = 1.5              # V either side of the operating gate voltage
+DRAIN_SPAN = 1.8             # V either side of the operating drain voltage
 FIT_DEGREE = 5
-A1_TOLERANCE = 0.05          # a1 and the wide sweep's slope against the summed gm
+A1_TOLERANCE = 0.05          # a1 and the grid's slopes against the role's gm and gds
 PHASE_POINTS = 4096          # samples of one period in the describing function
-SMALL_SWING = 0.001          # V, the describing function's small-signal reference
+SMALL_SWING = 1e-4           # V, for the grid's own small-signal slopes
+SMALL_DBM = -80              # the describing function's small-signal gain
 ITERATIONS = 200
-SETTLED = 1e-7               # relative change of v(out) and every swing
+SETTLED = 1e-7               # relative difference of each Gm from the Gm at its own swings
+LEAST_STEP = 1 / 64          # the smallest part of a pass's change of Gm that is taken
 COMPRESSION_DB = 1.0
 STOP_DB = 3.0
 TABLE_DBM = range(-40, 1)
@@ -57,10 +61,15 @@ class Copy:
     count: int              # members of the role, each a copy of this one
     voltages: dict          # drain gate source bulk, V
     gm: float               # the role's summed gm in the amplifier's run
+    gds: float
 
     @property
     def vgs(self):
         return self.voltages["gate"] - self.voltages["source"]
+
+    @property
+    def vds(self):
+        return self.voltages["drain"] - self.voltages["source"]
 
 
 # ROLE TERMINALS
@@ -97,11 +106,11 @@ def geometry(blocks, role):
 
 # OPERATING POINT
 def operating_lines(blocks, code):
-    """ngspice lines, after the probes' op at ``code``, that print every role's terminal voltages and gm."""
+    """ngspice lines, after the probes' op at ``code``, that print every role's terminal voltages, gm and gds."""
     wanted = []
     for role in ROLES:
         wanted += [f"v({net})" for net in terminals(blocks, role).values() if net != "0"]
-        wanted += [f"@{member.device}[gm]" for member in blocks.transistors[role]]
+        wanted += [f"@{member.device}[{name}]" for member in blocks.transistors[role] for name in ("gm", "gds")]
     wanted = list(dict.fromkeys(wanted))
     lines = [f"echo {MARK} {code} >> {FILE}"]
     lines += [f"print {' '.join(wanted[start:start + probes.PRINT_WIDTH])} >> {FILE}"
@@ -157,25 +166,28 @@ def copies(blocks, operating, codes):
             if voltages["drain"] <= voltages["source"]:
                 raise ValueError(f"{role} at code {code}: drain not above source")
             shape, count = geometry(blocks, role)
-            gm = sum(get(f"@{member.device}[gm]") for member in blocks.transistors[role])
-            made.append(Copy(f"{role}_{code}", role, code, shape, count, voltages, gm))
+            gm, gds = (sum(get(f"@{member.device}[{name}]") for member in blocks.transistors[role])
+                       for name in ("gm", "gds"))
+            made.append(Copy(f"{role}_{code}", role, code, shape, count, voltages, gm, gds))
     return made
 
 
-# DEVICE SWEEP
-def sweep_deck(header, made, vdd, span=SWEEP_SPAN, step=SWEEP_STEP, wide_step=WIDE_STEP, wide_span=WIDE_SPAN):
-    """One deck that sweeps each copy's gate over +-span around its operating vgs, and again wide.
+# DEVICE SWEEPS
+def instance_lines(item):
+    """Sources that hold one copy's terminals at its operating point, and the copy itself."""
+    lines = []
+    for end, letter in (("drain", "d"), ("gate", "g"), ("source", "s"), ("bulk", "b")):
+        lines.append(f"v{letter}_{item.name} {letter}_{item.name} 0 dc {item.voltages[end]:.9g}")
+    shape = " ".join(f"{name}={value}" for name, value in item.geometry.items())
+    lines.append(f"x_{item.name} d_{item.name} g_{item.name} s_{item.name} b_{item.name} {CELL} {shape}")
+    return lines
 
-    The narrow sweep gives a1..a3. The wide one gives the describing function and runs the gate
-    from 0 V to vdd, further where that falls short of wide_span either side of the operating point.
-    A gate held at vdd through its bias resistor (M3a) swings above vdd.
-    """
+
+def sweep_deck(header, made, span=SWEEP_SPAN, step=SWEEP_STEP):
+    """One deck that sweeps each copy's gate over +-span around its operating vgs, for a1..a3."""
     lines = ["* peak-null device sweeps for the distortion model", f'.include "{header}"', ""]
     for item in made:
-        for end, letter in (("drain", "d"), ("gate", "g"), ("source", "s"), ("bulk", "b")):
-            lines.append(f"v{letter}_{item.name} {letter}_{item.name} 0 dc {item.voltages[end]:.9g}")
-        shape = " ".join(f"{name}={value}" for name, value in item.geometry.items())
-        lines.append(f"x_{item.name} d_{item.name} g_{item.name} s_{item.name} b_{item.name} {CELL} {shape}")
+        lines += instance_lines(item)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for item in made:
         gate = item.voltages["gate"]
@@ -185,14 +197,29 @@ def sweep_deck(header, made, vdd, span=SWEEP_SPAN, step=SWEEP_STEP, wide_step=WI
             f"let id = -i(vd_{item.name})",
             f"wrdata sweep_{item.name}.txt vgs id",
             "destroy all",
-            f"dc vg_{item.name} {min(0.0, gate - wide_span):.9g} {max(vdd, gate + wide_span) + wide_step / 2:.9g} "
-            f"{wide_step:g}",
-            f"let vgs = v(g_{item.name}) - v(s_{item.name})",
-            f"let id = -i(vd_{item.name})",
-            f"wrdata wide_{item.name}.txt vgs id",
-            "destroy all",
         ]
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def grid_deck(header, item, step=GRID_STEP, gate_span=GATE_SPAN, drain_span=DRAIN_SPAN):
+    """A deck that sweeps one copy's gate and drain on a grid about its operating point, source and bulk held.
+
+    The operating point sits on a grid node. The drain span reaches below the source, where the
+    channel conducts in reverse, and below the bulk, where the drain junction conducts too.
+    """
+    gate, drain = item.voltages["gate"], item.voltages["drain"]
+    gate_steps, drain_steps = round(gate_span / step), round(drain_span / step)
+    lines = [f"* peak-null drain current grid of {item.name}", f'.include "{header}"', "",
+             *instance_lines(item), "",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             f"dc vg_{item.name} {gate - gate_steps * step:.9g} {gate + (gate_steps + 0.5) * step:.9g} {step:g} "
+             f"vd_{item.name} {drain - drain_steps * step:.9g} {drain + (drain_steps + 0.5) * step:.9g} {step:g}",
+             f"let vgs = v(g_{item.name}) - v(s_{item.name})",
+             f"let vds = v(d_{item.name}) - v(s_{item.name})",
+             f"let id = -i(vd_{item.name})",
+             f"wrdata grid_{item.name}.txt vgs vds id",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -231,13 +258,26 @@ def polynomials(folder, made):
             for item in made}
 
 
-def curves(folder, made):
-    """Every copy's wide sweep as a Curve about its operating vgs, scaled to its whole role."""
-    found = {}
-    for item in made:
-        table = spice.read_wrdata(folder / f"wide_{item.name}.txt", ["vgs", "id"])
-        found[item.name] = Curve(table["vgs"], table["id"] * item.count, item.vgs)
-    return found
+def read_grid(path, item):
+    """One copy's grid as a Grid about its operating point, scaled to its whole role.
+
+    ngspice runs the gate inside the drain, so the file holds one block of gate voltages per drain voltage.
+    """
+    table = spice.read_wrdata(path, ["vgs", "vds", "id"])
+    vgs, vds, current = table["vgs"], table["vds"], table["id"]
+    changes = np.flatnonzero(np.diff(vds) != 0)
+    size = changes[0] + 1 if changes.size else vgs.size
+    if vgs.size % size:
+        raise ValueError(f"{path}: {vgs.size} points do not make blocks of {size}")
+    shape = (vgs.size // size, size)
+    vgs, vds, current = (values.reshape(shape) for values in (vgs, vds, current))
+    if np.ptp(vgs, axis=0).max() > 1e-9 or np.ptp(vds, axis=1).max() > 1e-9:
+        raise ValueError(f"{path}: the sweep is not a rectangular grid")
+    return Grid(vgs[0], vds[:, 0], current.T * item.count, (item.vgs, item.vds))
+
+
+def grids(folder, made):
+    return {item.name: read_grid(folder / f"grid_{item.name}.txt", item) for item in made}
 
 
 # WEAK NONLINEARITY
@@ -328,91 +368,134 @@ def table(figures, powers=TABLE_DBM):
 
 
 # LARGE SIGNAL
-# Left out: output-stage headroom (vds into triode), id against vds and vbs under signal, harmonics and bias shift
+# Left out: id against vbs under signal, harmonics and bias shift, and the bias network's response
 class BeyondSweep(ValueError):
-    """A gate swing that reaches past the swept curve, with the compression table up to it where known."""
+    """A swing that reaches past a swept grid, with the compression table up to it where known."""
 
     def __init__(self, message, found=None):
         super().__init__(message)
         self.found = found
 
 
-@dataclass
-class Curve:
-    """A role's drain current against its gate-source voltage, and its operating vgs."""
-    vgs: np.ndarray
-    current: np.ndarray
-    bias: float
+class Grid:
+    """A role's drain current on a grid of vgs and vds, and its operating point on that grid."""
 
-    def __post_init__(self):
-        self.vgs = np.asarray(self.vgs, dtype=float)
-        self.current = np.asarray(self.current, dtype=float)
-        if self.vgs.ndim != 1 or self.vgs.shape != self.current.shape or self.vgs.size < 2:
-            raise ValueError("curve: voltages and currents differ in shape or are too few")
-        if not (np.all(np.isfinite(self.vgs)) and np.all(np.isfinite(self.current))):
-            raise ValueError("curve: a value is not finite")
-        if np.any(np.diff(self.vgs) <= 0):
-            raise ValueError("curve: vgs does not rise monotonically")
+    def __init__(self, vgs, vds, current, bias):
+        self.vgs = np.asarray(vgs, dtype=float)
+        self.vds = np.asarray(vds, dtype=float)
+        self.current = np.asarray(current, dtype=float)
+        self.bias = tuple(float(value) for value in bias)
+        if (self.vgs.ndim != 1 or self.vds.ndim != 1 or min(self.vgs.size, self.vds.size) < 2
+                or self.current.shape != (self.vgs.size, self.vds.size)):
+            raise ValueError("grid: voltages and currents differ in shape or are too few")
+        if not all(np.all(np.isfinite(values)) for values in (self.vgs, self.vds, self.current, self.bias)):
+            raise ValueError("grid: a value is not finite")
+        if np.any(np.diff(self.vgs) <= 0) or np.any(np.diff(self.vds) <= 0):
+            raise ValueError("grid: vgs or vds does not rise monotonically")
+        if not (self.vgs[0] <= self.bias[0] <= self.vgs[-1] and self.vds[0] <= self.bias[1] <= self.vds[-1]):
+            raise ValueError("grid: the operating point lies outside the grid")
+        self.table = RegularGridInterpolator((self.vgs, self.vds), self.current)
+        self.rest = float(self.table([self.bias])[0])
 
-    def transconductance(self, swing, points=PHASE_POINTS):
-        """Fundamental transconductance Gm(V) = (1/(pi V)) * integral of id(bias + V sin t) sin t over a period."""
-        if not swing > 0:
-            raise ValueError(f"describing function: swing {swing} V is not positive")
-        low, high = self.bias - swing, self.bias + swing
-        if low < self.vgs[0] or high > self.vgs[-1]:
-            raise BeyondSweep(f"gate swing {low:.3f} to {high:.3f} V runs past the sweep's "
-                              f"{self.vgs[0]:.3f} to {self.vgs[-1]:.3f} V")
-        phase = 2 * math.pi * (np.arange(points) + 0.5) / points
-        current = np.interp(self.bias + swing * np.sin(phase), self.vgs, self.current)
-        return 2 * float(np.mean(current * np.sin(phase))) / swing
+    def fundamental(self, gate, drain, points=PHASE_POINTS):
+        """I1 = (1/pi) * integral over a period of id(vgs0 + Re(Vg e^jt), vds0 + Re(Vd e^jt)) e^-jt.
 
-    def small_signal(self):
-        return self.transconductance(SMALL_SWING)
+        The grid is interpolated bilinearly, and a swing past its edge fails.
+        """
+        for name, axis, centre, swing in (("gate", self.vgs, self.bias[0], abs(gate)),
+                                          ("drain", self.vds, self.bias[1], abs(drain))):
+            if centre - swing < axis[0] or centre + swing > axis[-1]:
+                raise BeyondSweep(f"{name} swing {centre - swing:.3f} to {centre + swing:.3f} V runs past the "
+                                  f"grid's {axis[0]:.3f} to {axis[-1]:.3f} V")
+        turn = np.exp(2j * math.pi * (np.arange(points) + 0.5) / points)
+        voltages = np.column_stack((self.bias[0] + (gate * turn).real, self.bias[1] + (drain * turn).real))
+        current = self.table(voltages) - self.rest
+        return 2 * complex(np.mean(current * turn.conjugate()))
 
-    def ratio(self, swing):
-        """Gm(V) over its small-signal value; swings under SMALL_SWING count as small-signal."""
-        if swing <= SMALL_SWING:
-            return 1.0
-        return self.transconductance(swing) / self.small_signal()
+    def transconductance(self, gate, drain, gds):
+        """The complex Gm that, beside gds, carries the fundamental drain current at swings Vg and Vd."""
+        if not gate:
+            raise ValueError("describing function: no gate swing")
+        # The role's small-signal gds stays in the network, so Gm takes the rest of the fundamental
+        return (self.fundamental(gate, drain) - gds * drain) / gate
+
+    def slopes(self):
+        """The grid's own gm and gds at its operating point."""
+        return (self.fundamental(SMALL_SWING, 0).real / SMALL_SWING,
+                self.fundamental(0, SMALL_SWING).real / SMALL_SWING)
+
+
+def swings_per_emf(params, code, frequency=model.TEST_FREQUENCY):
+    """v(out) and each role's small-signal (vgs, vds) per volt of source EMF."""
+    solved = model.response(params, frequency, code)
+    devices = model.at_code(params, code).devices
+
+    def at(node):
+        return 0j if node == model.GROUND else complex(solved["nodes"][node])
+
+    return complex(solved["nodes"]["out"]), {
+        role: (at(devices[role].gate) - at(devices[role].source), at(devices[role].drain) - at(devices[role].source))
+        for role in ROLES}
 
 
 def settle(params, code, compressing, amplitude, start, frequency=model.TEST_FREQUENCY,
            iterations=ITERATIONS, settled=SETTLED):
-    """v(out) and each role's |vgs| at one source EMF, each compressing role's gm scaled by its Gm(|vgs|).
+    """v(out), each role's (vgs, vds) and each compressing role's Gm over its gm, at one source EMF.
 
-    The model's own gm is scaled by the curve's Gm(V) over its small-signal value, so that at low
-    power the gain is the model's. Roles not in ``compressing`` keep their gm. The gm follow the
-    swings of the last pass until v(out) and every swing move less than ``settled``, relatively.
+    Each role in ``compressing`` takes the Gm of its grid, the others keep their gm, until every Gm
+    is within ``settled``, relatively, of the Gm at the swings that it gives. A role that starts
+    with no gate swing starts from its gm.
     """
-    def ratios(swings):
+    at = model.at_code(params, code)
+
+    def transconductances(swings):
         found = {}
-        for role, curve in compressing.items():
+        for role, grid in compressing.items():
+            gate, drain = swings[role]
             try:
-                found[role] = curve.ratio(swings[role])
+                found[role] = grid.transconductance(gate, drain, at.devices[role].gds) if gate else at.devices[role].gm
             except BeyondSweep as problem:
                 raise BeyondSweep(f"{role}'s {problem}") from None
         return found
 
-    at = model.at_code(params, code)
-    swings = dict(start)
-    previous = None
-    for _ in range(iterations):
+    def solve(gm):
         devices = dict(at.devices)
-        for role, ratio in ratios(swings).items():
-            devices[role] = replace(devices[role], gm=devices[role].gm * ratio)
+        for role, value in gm.items():
+            devices[role] = replace(devices[role], gm=value)
         net = model.Network(replace(at, devices=devices), frequency)
         voltages = net.solve(net.vector("x") * amplitude / model.RS)
-        state = {"out": voltages[net.index["out"]]}
-        for role in ROLES:
-            device = devices[role]
-            gate = 0j if device.gate == model.GROUND else voltages[net.index[device.gate]]
-            source = 0j if device.source == model.GROUND else voltages[net.index[device.source]]
-            state[role] = gate - source
-        swings = {role: abs(state[role]) for role in ROLES}
-        if previous is not None and all(abs(state[name] - previous[name]) <= settled * abs(state[name])
-                                        for name in state):
-            return state["out"], swings, ratios(swings)
-        previous = state
+
+        def node(name):
+            return 0j if name == model.GROUND else complex(voltages[net.index[name]])
+
+        swings = {role: (node(device.gate) - node(device.source), node(device.drain) - node(device.source))
+                  for role, device in devices.items() if role in ROLES}
+        return node("out"), swings
+
+    # A drain driven into triode makes the map from Gm to Gm steeper than -1, and plain passes
+    # then ring between two values. The step is halved each time the change turns back, and
+    # each time that a pass overshoots past a grid, where the step is taken again at half length.
+    gm = transconductances(start)
+    step, change = 1.0, {}
+    for _ in range(iterations):
+        out, swings = solve(gm)
+        try:
+            target = transconductances(swings)
+        except BeyondSweep:
+            if not change or step <= LEAST_STEP:
+                raise
+            shorter = max(step / 2, LEAST_STEP)
+            gm = {role: gm[role] - (step - shorter) * change[role] for role in compressing}
+            step = shorter
+            continue
+        miss = max((abs(target[role] - gm[role]) / max(abs(target[role]), abs(gm[role]), 1e-30)
+                    for role in compressing), default=0.0)
+        if miss <= settled:
+            return out, swings, {role: target[role] / at.devices[role].gm for role in compressing}
+        turned, change = change, {role: target[role] - gm[role] for role in compressing}
+        if turned and sum((change[role] * turned[role].conjugate()).real for role in compressing) < 0:
+            step = max(step / 2, LEAST_STEP)
+        gm = {role: gm[role] + step * change[role] for role in compressing}
     raise RuntimeError(f"code {code}: the gm and swings did not settle in {iterations} passes at "
                        f"{available_dbm(amplitude):.2f} dBm")
 
@@ -421,25 +504,33 @@ def compression(params, code, compressing, frequency=model.TEST_FREQUENCY, power
                 drop_db=COMPRESSION_DB, stop_db=STOP_DB):
     """Output against available input power by the describing functions, and the 1 dB compression point.
 
-    The table runs up the powers until the gain is stop_db down. A swing past a sweep ends the
-    table where the gain is already drop_db down, and fails otherwise, with the table so far.
+    The gain is referred to the describing functions' own at SMALL_DBM, which carries the grids'
+    slopes where the model has its probed gm and gds. The table runs up the powers until the gain
+    is stop_db down. A swing past a grid ends the table where the gain is already drop_db down,
+    and fails otherwise, with the table so far.
     """
-    linear = role_transfers(params, code, frequency)
-    small = 20 * math.log10(2 * abs(linear[0]))
+    out, per_emf = swings_per_emf(params, code, frequency)
+    model_gain = 20 * math.log10(2 * abs(out))
+    amplitude = emf(SMALL_DBM)
+    out, _, _ = settle(params, code, compressing, amplitude,
+                       {role: (gate * amplitude, drain * amplitude) for role, (gate, drain) in per_emf.items()},
+                       frequency)
+    small = 20 * math.log10(2 * abs(out) / amplitude)
+
     rows, ended = [], None
-    start = {role: abs(h) for role, (h, _) in linear[1].items()}
-    reached = 1.0
+    start, reached = per_emf, 1.0
     for power in powers:
         amplitude = emf(power)
         # Each power starts from the swings of the last, scaled up with the drive
-        start = {role: value * amplitude / reached for role, value in start.items()}
+        start = {role: (gate * amplitude / reached, drain * amplitude / reached)
+                 for role, (gate, drain) in start.items()}
         try:
             out, swings, ratios = settle(params, code, compressing, amplitude, start, frequency)
         except BeyondSweep as problem:
             ended = f"{power} dBm, {problem}"
             if rows and rows[-1]["drop_db"] >= drop_db:
                 break
-            found = {"gain_db": small, "rows": rows, "p1db_dbm": None, "ended": ended}
+            found = {"gain_db": small, "model_gain_db": model_gain, "rows": rows, "p1db_dbm": None, "ended": ended}
             raise BeyondSweep(f"code {code} at {power} dBm, before the gain is {drop_db:g} dB down: "
                               f"{problem}", found) from None
         gain = 20 * math.log10(2 * abs(out) / amplitude)
@@ -448,7 +539,8 @@ def compression(params, code, compressing, frequency=model.TEST_FREQUENCY, power
         start, reached = swings, amplitude
         if rows[-1]["drop_db"] >= stop_db:
             break
-    return {"gain_db": small, "rows": rows, "p1db_dbm": crossing(rows, drop_db), "ended": ended}
+    return {"gain_db": small, "model_gain_db": model_gain, "rows": rows, "p1db_dbm": crossing(rows, drop_db),
+            "ended": ended}
 
 
 def crossing(rows, drop_db=COMPRESSION_DB):
@@ -463,18 +555,18 @@ def crossing(rows, drop_db=COMPRESSION_DB):
 
 
 # BENCH
-def alone(params, code, role, curve):
+def alone(params, code, role, grid):
     """P1dB with only one role compressing, or the reason that it has none."""
     try:
-        found = compression(params, code, {role: curve})
+        found = compression(params, code, {role: grid})
     except BeyondSweep as problem:
-        return None, f"its swing runs past the sweep at {problem.found['ended']}"
+        return None, f"its swing runs past the grid at {problem.found['ended']}"
     if found["p1db_dbm"] is None:
         return None, f"the gain falls less than {COMPRESSION_DB:g} dB up to {found['rows'][-1]['pin_dbm']} dBm"
     return found["p1db_dbm"], None
 
 
-def run_mode(mode, folder, header, netlist_path, temp, vdd, blocks, minutes):
+def run_mode(mode, folder, header, netlist_path, temp, blocks, minutes):
     """The amplifier's probes, the device sweeps and the figures of one mode."""
     place = folder / mode
     place.mkdir(exist_ok=True)
@@ -490,27 +582,34 @@ def run_mode(mode, folder, header, netlist_path, temp, vdd, blocks, minutes):
 
     made = copies(blocks, read_operating(place / FILE), codes)
     sweep = place / "sweep.sp"
-    sweep.write_text(sweep_deck(header, made, vdd))
+    sweep.write_text(sweep_deck(header, made))
     spice.run(sweep, place, minutes)
+    for item in made:
+        deck = place / f"grid_{item.name}.sp"
+        deck.write_text(grid_deck(header, item))
+        spice.run(deck, place, minutes)
     fitted = polynomials(place, made)
-    wide = curves(place, made)
+    found = grids(place, made)
 
     results = {}
     for code in codes:
         chosen = [item for item in made if item.code == code]
         figures = analyse(params, code, {item.role: fitted[item.name].a3 for item in chosen})
         figures["a1_gm"] = {item.role: fitted[item.name].a1 / item.gm for item in chosen}
-        figures["slope_gm"] = {item.role: wide[item.name].small_signal() / item.gm for item in chosen}
+        slopes = {item.role: found[item.name].slopes() for item in chosen}
+        figures["grid_gm"] = {item.role: slopes[item.role][0] / item.gm for item in chosen}
+        figures["grid_gds"] = {item.role: slopes[item.role][1] / item.gds for item in chosen}
         figures["a3"] = {item.role: fitted[item.name].a3 for item in chosen}
-        parts = {item.role: wide[item.name] for item in chosen}
-        # Where no role's sweep reaches the 1 dB point, the table up to there is the record
+        figures["bias"] = {item.role: (item.vgs, item.vds) for item in chosen}
+        parts = {item.role: found[item.name] for item in chosen}
+        # Where no role's grid reaches the 1 dB point, the table up to there is the record
         try:
             figures["compression"] = compression(params, code, parts)
         except BeyondSweep as problem:
             if not problem.found or not problem.found["rows"]:
                 raise
             figures["compression"] = problem.found
-        figures["alone_p1db"] = {role: alone(params, code, role, curve) for role, curve in parts.items()}
+        figures["alone_p1db"] = {role: alone(params, code, role, grid) for role, grid in parts.items()}
         results[code] = figures
     return picked, results
 
@@ -529,14 +628,21 @@ def write_table(path, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["mode", "code", "pin_dbm", "pout_linear_dbm", "pout_dbm", "gain_db", "drop_db", "im3_dbm",
-                         *(f"gm_ratio_{role}" for role in ROLES), *(f"vgs_{role}_v" for role in ROLES)])
+                         *(f"gm_ratio_{role}" for role in ROLES), *(f"vgs_{role}_v" for role in ROLES),
+                         *(f"vds_{role}_v" for role in ROLES)])
         for mode, (picked, by_code) in results.items():
             for row in rows(by_code[picked]):
                 writer.writerow([mode, picked, row["pin_dbm"],
                                  *(f"{row[name]:.3f}" for name in
                                    ("pout_linear_dbm", "pout_dbm", "gain_db", "drop_db", "im3_dbm")),
-                                 *(f"{row['ratios'][role]:.4f}" for role in ROLES),
-                                 *(f"{row['swings'][role]:.4f}" for role in ROLES)])
+                                 *(f"{abs(row['ratios'][role]):.4f}" for role in ROLES),
+                                 *(f"{abs(row['swings'][role][0]):.4f}" for role in ROLES),
+                                 *(f"{abs(row['swings'][role][1]):.4f}" for role in ROLES)])
+
+
+def at_power(table_rows, power, pick):
+    """One figure of the table's rows, linear in input power."""
+    return float(np.interp(power, [row["pin_dbm"] for row in table_rows], [pick(row) for row in table_rows]))
 
 
 def report(mode, picked, by_code):
@@ -544,8 +650,9 @@ def report(mode, picked, by_code):
         tag = mode if code == picked else f"{mode}_code{code}"
         for role, ratio in figures["a1_gm"].items():
             print(f"a1_gm_error_{role}_{tag}_pct = {100 * (ratio - 1):.4f}")
-        for role, ratio in figures["slope_gm"].items():
-            print(f"wide_slope_gm_error_{role}_{tag}_pct = {100 * (ratio - 1):.4f}")
+        for key in ("grid_gm", "grid_gds"):
+            for role, ratio in figures[key].items():
+                print(f"{key}_error_{role}_{tag}_pct = {100 * (ratio - 1):.4f}")
         for role, value in figures["a3"].items():
             print(f"a3_{role}_{tag} = {value:.5g}")
         for role, (h, _) in figures["transfers"].items():
@@ -560,6 +667,7 @@ def report(mode, picked, by_code):
 
         compressed = figures["compression"]
         table_rows = compressed["rows"]
+        print(f"gain_small_signal_grids_{tag}_db = {compressed['gain_db']:.3f}")
         p1db = compressed["p1db_dbm"]
         if p1db is None:
             last = table_rows[-1]
@@ -567,12 +675,15 @@ def report(mode, picked, by_code):
                   f"{last['pin_dbm']} dBm" + (f", and at {compressed['ended']}" if compressed["ended"] else ""))
         else:
             print(f"p1db_model_{tag}_dbm = {p1db:.3f}")
-            pins = [row["pin_dbm"] for row in table_rows]
             for role in ROLES:
-                ratio = np.interp(p1db, pins, [row["ratios"][role] for row in table_rows])
-                swing = np.interp(p1db, pins, [row["swings"][role] for row in table_rows])
+                gate = at_power(table_rows, p1db, lambda row: abs(row["swings"][role][0]))
+                drain = at_power(table_rows, p1db, lambda row: abs(row["swings"][role][1]))
+                ratio = at_power(table_rows, p1db, lambda row: abs(row["ratios"][role]))
+                vgs, vds = figures["bias"][role]
                 print(f"gm_ratio_at_p1db_{role}_{tag} = {ratio:.4f}")
-                print(f"vgs_at_p1db_{role}_{tag}_v = {swing:.4f}")
+                print(f"vgs_at_p1db_{role}_{tag}_v = {gate:.4f}")
+                print(f"vds_at_p1db_{role}_{tag}_v = {drain:.4f}")
+                print(f"vds_low_at_p1db_{role}_{tag}_v = {vds - drain:.4f}")
         if compressed["ended"] and p1db is not None:
             print(f"compression table at {tag} ends at {compressed['ended']}")
         for role, (value, reason) in figures["alone_p1db"].items():
@@ -589,7 +700,7 @@ def report(mode, picked, by_code):
           + " ".join(f"{'gm_' + role:>7}" for role in ROLES))
     for row in rows(by_code[picked], PRINTED_DBM):
         print(f"{row['pin_dbm']:>8} {row['pout_linear_dbm']:>16.2f} {row['pout_dbm']:>9.2f} {row['gain_db']:>8.2f} "
-              f"{row['im3_dbm']:>8.2f} " + " ".join(f"{row['ratios'][role]:>7.3f}" for role in ROLES))
+              f"{row['im3_dbm']:>8.2f} " + " ".join(f"{abs(row['ratios'][role]):>7.3f}" for role in ROLES))
 
 
 def main(argv=None):
@@ -600,7 +711,6 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as problem:
         sys.exit(f"distortion: sign-off environment incomplete: {problem}")
 
@@ -608,7 +718,7 @@ def main(argv=None):
     try:
         blocks = probes.find(netlist.read([netlist_path, spbench.TOP]))
         for mode in MODES:
-            results[mode] = run_mode(mode, folder, header, netlist_path, temp, vdd, blocks, arguments.minutes)
+            results[mode] = run_mode(mode, folder, header, netlist_path, temp, blocks, arguments.minutes)
         write_table(folder / "distortion.csv", results)
     except (RuntimeError, ValueError) as problem:
         sys.exit(f"distortion: {problem}")
@@ -616,13 +726,13 @@ def main(argv=None):
     for mode, (picked, by_code) in results.items():
         report(mode, picked, by_code)
     worst = {}
-    for key, name in (("a1_gm", "a1_gm"), ("slope_gm", "wide_slope_gm")):
+    for name in ("a1_gm", "grid_gm", "grid_gds"):
         worst[name] = max(abs(ratio - 1) for _, by_code in results.values()
-                          for figures in by_code.values() for ratio in figures[key].values())
+                          for figures in by_code.values() for ratio in figures[name].values())
         print(f"{name}_error_max_pct = {100 * worst[name]:.4f}")
     name = max(worst, key=worst.get)
     if worst[name] > A1_TOLERANCE:
-        sys.exit(f"distortion: a device sweep's {name} is {100 * worst[name]:.1f}% off its role's gm in the amplifier")
+        sys.exit(f"distortion: a device sweep's {name} is {100 * worst[name]:.1f}% off the role's in the amplifier")
 
 
 if __name__ == "__main__":
