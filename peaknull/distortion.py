@@ -120,32 +120,7 @@ def operating_lines(blocks, code):
 
 def read_operating(path):
     """{code: {printed name: value}} from the prints of operating_lines."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as problem:
-        raise ValueError(f"{path}: cannot read ({problem})") from problem
-    values = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == MARK:
-            current = int(words[1])
-            if current in values:
-                raise ValueError(f"{path}: code {current} printed twice")
-            values[current] = {}
-            continue
-        if not words:
-            continue
-        match = VALUE.match(line.strip())
-        if not match or current is None:
-            raise ValueError(f"{path}: operating line not understood: {line.strip()[:80]}")
-        try:
-            values[current][match[1].lower()] = float(match[2])
-        except ValueError:
-            raise ValueError(f"{path}: operating value is not a number: {line.strip()}") from None
-    if sorted(values) != list(trim.CODES):
-        raise ValueError(f"{path}: operating points for codes {sorted(values)}, not 0..7")
-    return values
+    return probes.read_marked(path, MARK, VALUE)
 
 
 def copies(blocks, operating, codes):

@@ -117,6 +117,15 @@ def control_lines(blocks, code):
 
 def read(path):
     """{code: {(device, parameter): value}} from the probe prints of one ngspice run."""
+    return read_marked(path, MARK, VALUE)
+
+
+def read_marked(path, mark, pattern):
+    """{code: {key: value}} from lines printed under 'mark CODE' lines, for every code.
+
+    Each other line must match ``pattern``, whose last group is the value and whose other groups
+    (lowered) make the key: a tuple of them, or the one group alone.
+    """
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as problem:
@@ -125,24 +134,26 @@ def read(path):
     current = None
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] == MARK:
+        if len(words) == 2 and words[0] == mark:
             current = int(words[1])
             if current in values:
-                raise ValueError(f"probe code {current} printed twice")
+                raise ValueError(f"{path}: code {current} printed twice")
             values[current] = {}
             continue
-        if not line.strip():
+        if not words:
             continue
-        match = VALUE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match or current is None:
-            raise ValueError(f"{path}: probe line not understood: {line.strip()[:80]}")
+            raise ValueError(f"{path}: line not understood: {line.strip()[:80]}")
+        *names, number = match.groups()
         try:
-            number = float(match[3])
+            value = float(number)
         except ValueError:
-            raise ValueError(f"{path}: probe value is not a number: {line.strip()}") from None
-        values[current][(match[1].lower(), match[2].lower())] = number
+            raise ValueError(f"{path}: value is not a number: {line.strip()}") from None
+        key = tuple(name.lower() for name in names)
+        values[current][key if len(key) > 1 else key[0]] = value
     if sorted(values) != list(trim.CODES):
-        raise ValueError(f"probes found for codes {sorted(values)}, not 0..7")
+        raise ValueError(f"{path}: values for codes {sorted(values)}, not 0..7")
     return values
 
 
