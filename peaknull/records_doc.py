@@ -53,6 +53,9 @@ def touchstone_table(run):
     return lines + [""]
 
 
+DEVICES = {"m1": "M1", "m2": "M2", "m3a": "M3a", "m3b": "M3b", "m5": "M5"}
+
+
 def power(values, text, name):
     """A figure in dBm, or the reason that the log gives for having none."""
     if name in values:
@@ -76,22 +79,28 @@ def linearity(run):
              "describing functions on the same network (`peaknull/distortion.py`, bench distortion). The "
              "transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, "
              "on the extracted core.", "",
-             "| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part |",
-             "|---|---|---|---|---|"]
+             "| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part "
+             "| most compressed at the 1 dB point, its Gm / gm |",
+             "|---|---|---|---|---|---|"]
     for mode in runs.MODES:
         found = re.search(rf"^{mode} at code (\d), per tone$", text, re.M)
         if not found:
             raise ValueError(f"{path}: no line '{mode} at code N, per tone'")
         picked = int(found[1])
         for tag, code in ((mode, "model's"), (f"{mode}_code4", "4")):
-            shares = {role: runs.number(values, f"im3_share_{role}_{tag}", path)
-                      for role in ("m1", "m2", "m3a", "m3b", "m5")}
+            shares = {role: runs.number(values, f"im3_share_{role}_{tag}", path) for role in DEVICES}
             leader = max(shares, key=shares.get)
             shown = "4" if code == "4" else str(picked)
+            ratios = {role: runs.number(values, f"gm_ratio_at_p1db_{role}_{tag}", path)
+                      for role in shares if f"gm_ratio_at_p1db_{role}_{tag}" in values}
+            squeezed = f"{DEVICES[min(ratios, key=ratios.get)]}, {min(ratios.values()):.2f}" if ratios else "none"
             lines.append(f"| {mode.upper()} | {shown} | {power(values, text, f'iip3_model_{tag}_dbm')} | "
-                         f"{power(values, text, f'p1db_model_{tag}_dbm')} | {leader.upper()}, "
-                         f"{100 * shares[leader]:.0f}% |")
-    lines += ["", f"The transistors read IIP3 = {measured:.2f} dBm (HG, code 4).", ""]
+                         f"{power(values, text, f'p1db_model_{tag}_dbm')} | {DEVICES[leader]}, "
+                         f"{100 * shares[leader]:.0f}% | {squeezed} |")
+    lines += ["", f"The transistors read IIP3 = {measured:.2f} dBm (HG, code 4). In the model the buffer makes most "
+              "of the third-order product, while the 1 dB point is set by the summing node's headroom (M3b "
+              "leaving saturation). The devices sit in moderate inversion, so the gain first rises with "
+              "power before it falls, and the 1 dB point lies above the IIP3.", ""]
     return lines
 
 

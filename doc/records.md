@@ -143,14 +143,14 @@ S21 is the least and the noise figure the largest over 2 to 6 GHz. Each code's f
 
 The model's IIP3 comes from the third-order coefficients of each signal-path device's swept curve, carried through the model's network; its 1 dB compression point from the devices' describing functions on the same network (`peaknull/distortion.py`, bench distortion). The transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, on the extracted core.
 
-| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part |
-|---|---|---|---|---|
-| HG | 7 | -10.10 dBm | none (none, the gain is +2.85 dB from small-signal at -12 dBm, and at -11 dBm, m5's gate swing -0.021 to 1.174 V runs past the sweep's 0.000 to 1.200 V) | M5, 78% |
-| HG | 4 | -9.82 dBm | none (none, the gain is +2.77 dB from small-signal at -12 dBm, and at -11 dBm, m5's gate swing -0.000 to 1.154 V runs past the sweep's 0.000 to 1.200 V) | M5, 78% |
-| LP | 7 | -10.74 dBm | none (none, the gain is +4.90 dB from small-signal at -10 dBm, and at -9 dBm, m5's gate swing -0.036 to 1.078 V runs past the sweep's 0.000 to 1.200 V) | M5, 83% |
-| LP | 4 | -10.31 dBm | none (none, the gain is +4.71 dB from small-signal at -10 dBm, and at -9 dBm, m5's gate swing -0.008 to 1.050 V runs past the sweep's 0.000 to 1.200 V) | M5, 82% |
+| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part | most compressed at the 1 dB point, its Gm / gm |
+|---|---|---|---|---|---|
+| HG | 7 | -10.10 dBm | -9.00 dBm | M5, 78% | M3b, 0.45 |
+| HG | 4 | -9.82 dBm | -8.70 dBm | M5, 78% | M3b, 0.43 |
+| LP | 7 | -10.74 dBm | -2.78 dBm | M5, 83% | M3b, 0.42 |
+| LP | 4 | -10.31 dBm | -2.27 dBm | M5, 82% | M3b, 0.39 |
 
-The transistors read IIP3 = -8.91 dBm (HG, code 4).
+The transistors read IIP3 = -8.91 dBm (HG, code 4). In the model the buffer makes most of the third-order product, while the 1 dB point is set by the summing node's headroom (M3b leaving saturation). The devices sit in moderate inversion, so the gain first rises with power before it falls, and the 1 dB point lies above the IIP3.
 
 ## Touchstone files
 
