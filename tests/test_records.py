@@ -33,3 +33,11 @@ def test_code_table_missing_code_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="model_records"):
         records_doc.main([str(tmp_path)])
+
+
+def test_compression_figure_or_its_reason():
+    text = "p1db_model_lp: none, the swing runs past the grid\n"
+    assert records_doc.power({"p1db_model_hg_dbm": ["-9.004"]}, "", "p1db_model_hg_dbm") == "-9.00 dBm"
+    assert records_doc.power({}, text, "p1db_model_lp_dbm") == "none (none, the swing runs past the grid)"
+    with pytest.raises(ValueError, match="p1db_model_hg_dbm"):
+        records_doc.power({}, text, "p1db_model_hg_dbm")
