@@ -123,6 +123,7 @@ run on the extracted core.
      - None: a stretch row, printed unmet with its figure. The transistors read -8.91 dBm (HG, code 4,
        tt, extracted). The model's third-order analysis gives -9.82 dBm at code 4 and puts 78% of the
        third-order product in the buffer M5 and 5% in M1, so the boost's swing on M1 does not set it.
+       The model's 1 dB input compression is -8.70 dBm (HG, code 4), set by M3b's headroom.
      - Row iip3 (bench iip3); the model's IIP3 in ``doc/records.md`` (``make records``, bench
        distortion).
    * - R16

@@ -173,7 +173,24 @@ of 11 to 26 mV on RFOUT.
 
 ## Linearity
 
-LINEARITY
+At tt in HG and code 4 the extracted transistors read IIP3 = -8.91 dBm in a two-tone test at 4.00 and
+4.08 GHz with -30 dBm per tone (bench iip3; the stretch row asks for -8 dBm). The model's figures come
+from `make records` (bench distortion, `doc/records.md`): third-order coefficients of each device's
+swept curve for IIP3, and the devices' describing functions over gate and drain swing for the 1 dB
+compression point, both carried through the model's network.
+
+| mode | code | IIP3 (model) | 1 dB input compression (model) |
+|---|---|---|---|
+| HG | 7 | -10.10 dBm | -9.00 dBm |
+| HG | 4 | -9.82 dBm | -8.70 dBm |
+| LP | 7 | -10.74 dBm | -2.78 dBm |
+| LP | 4 | -10.31 dBm | -2.27 dBm |
+
+The buffer M5 makes about 80% of the third-order product. Compression is set by the summing node's
+headroom, where M3b leaves saturation first. The devices sit in moderate inversion, so the gain first
+rises with power, and the 1 dB point lies above the IIP3. The model leaves out harmonics and bias
+shift, so the LP compression figures, reached with gate swings of several hundred millivolts, are
+rough.
 
 ## Layout
 
