@@ -274,8 +274,8 @@ and the noise parameters on the same grid, at the model's code (or at the code g
 Each run checks the 50-ohm noise figure computed from the written file against a .noise run in the same
 deck, set up as in the hg and lp benches, and fails where they differ by more than 0.05 dB over 2 to
 6 GHz (nf50_error_db) or where NFmin lies above the 50-ohm noise figure (nfmin_margin_db). `make plots`
-draws the plots in `doc/` from a finished `make signoff` run, and `make datasheet-tables` types out the
-datasheet's tables from it.
+draws the plots in `doc/` from a finished `make signoff` run, and `make datasheet` types the
+datasheet's tables into `doc/datasheet.md` from it (`make datasheet-tables` prints them).
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem, Magic
 8.3, netgen, KLayout 0.30 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and
