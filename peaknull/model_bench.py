@@ -66,6 +66,17 @@ def compare(params, folder):
     return figures
 
 
+def verdict(results):
+    """The rows' figures over both modes: the worst noise figure error, and whether every code step raises |rho|."""
+    if not results:
+        raise ValueError("no mode was compared")
+    errors = [figures["nf_4g_error_db"] for figures in results.values()]
+    steps = [figures["rho_step_min"] for figures in results.values()]
+    if not all(np.isfinite(errors + steps)):
+        raise ValueError("a mode's figures are not finite")
+    return max(errors), int(min(steps) > 0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--minutes", type=float, default=20)
@@ -95,9 +106,12 @@ def main(argv=None):
             shown = (str(value) if name.endswith("code") else f"{value:.2f}" if "_deg_" in name
                      else f"{value:.4f}" if name.startswith("rho") else f"{value:.3f}")
             print(f"{name}_{mode} = {shown}")
-    print(f"nf_4g_error_db = {max(figures['nf_4g_error_db'] for figures in results.values()):.3f}")
-    rising = all(figures["rho_step_min"] > 0 for figures in results.values())
-    print(f"rho_monotonic = {int(rising)}")
+    try:
+        error, rising = verdict(results)
+    except ValueError as problem:
+        sys.exit(f"model: {problem}")
+    print(f"nf_4g_error_db = {error:.3f}")
+    print(f"rho_monotonic = {rising}")
 
 
 def _at(frequency, values, point):
