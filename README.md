@@ -152,11 +152,13 @@ RFOUT, over the five corners of the same run.
 Every run keeps ngspice's log in its folder under `build/signoff/` (hg.log and lp.log for the command
 benches, run.log for the decks). Each operating point of the hg and lp benches starts with dynamic gmin
 stepping, which completes every time, at every corner and in every mismatch sample; the benches print
-the count of such lines as log_gmin_lines. At ff_cold, and in LP at ss_hot, the rppd models print
-OSDI debug warnings that a terminal-to-body voltage exceeds the model's vmax, at every analysis, on
-resistors whose body sits at VSS while the resistor sits near VDD (xbias.xrf1, xbias.xrf5, xbuf.xrg5,
-xcg.xrl1a and others); the benches print their count as log_warning_lines. They were not traced
-further; no run at tt prints them.
+the count of such lines as log_gmin_lines. Some operating points print OSDI debug warnings from the
+rppd models, that a terminal-to-body voltage exceeds the model's vmax, on resistors whose body sits at VSS while the resistor sits near VDD (the
+core's loads and gate-bias resistors, xbuf.xrf and xbuf.xrg5, and the bias block's). In the sign-off run
+the hg bench prints 108 such lines at tt (all in the noise run at code 7), 20 at ss_hot and 175 at
+ff_cold, and the lp bench 170 at ff_cold; the other corners print none. The benches print their count
+as log_warning_lines. They were not traced further. The model's noise figure agrees with the
+transistors of those runs within 0.064 dB (bench model).
 
 ## Layout
 
