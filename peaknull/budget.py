@@ -97,10 +97,11 @@ def terms(path):
     return {name: columns[name] for name in kept}
 
 
-# The model's parts of the signal path, by budget group
+# The model's parts of the signal path (probes' roles, and the lumped resistors), by budget group
 ROLES = {"m1": "m1", "m2": "m2", "rl1a": "rl1", "rl1b": "rl1", "sw1": "rl1", "rl2a": "rl2", "rl2b": "rl2",
          "sw2": "rl2", "rg1": "rg1", "rg2": "m2_bias", "m3a": "sum", "m3b": "sum", "rg3": "sum",
-         "rg3a": "sum", "m5": "buf", "rf": "buf", "rg5": "buf"}
+         "rg3a": "sum", "m5": "buf", "rf": "buf", "rg5": "buf", "rls": "ls", "rpk1": "peaking",
+         "rpk2": "peaking", "rpk5": "peaking"}
 TRIM_NETS = ("itrim", "vbpt", "code0", "code1", "code2")
 
 

@@ -3,11 +3,9 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
@@ -545,13 +543,9 @@ def run_mode(mode, folder, header, netlist_path, temp, blocks, minutes):
     """The amplifier's probes, the device sweeps and the figures of one mode."""
     place = folder / mode
     place.mkdir(exist_ok=True)
-    for name in (probes.FILE, FILE):
-        (place / name).unlink(missing_ok=True)
-    deck = place / f"{mode}.sp"
-    deck.write_text(spbench.deck(mode, header, netlist_path, temp,
-                                 probes=lambda code: probes.control_lines(blocks, code) + operating_lines(blocks, code)))
-    spice.run(deck, place, minutes)
-    params = probes.parameters(blocks, probes.read(place / probes.FILE), temp)
+    (place / FILE).unlink(missing_ok=True)
+    _, params = spbench.probed_run(mode, place, header, netlist_path, temp, blocks, minutes,
+                                   also=lambda code: operating_lines(blocks, code))
     picked = model.pick(params)
     codes = sorted({picked, trim.UNTRIMMED_CODE})
 
@@ -682,12 +676,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--minutes", type=float, default=20)
     arguments = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as problem:
-        sys.exit(f"distortion: sign-off environment incomplete: {problem}")
+    bench = spice.environment("distortion")
+    folder, header, netlist_path, temp = bench.folder, bench.header, bench.netlist, bench.temp
 
     results = {}
     try:

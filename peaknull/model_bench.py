@@ -5,14 +5,9 @@ import sys
 
 import numpy as np
 
-from . import model, netlist, probes, rf, spbench, spice, trim
+from . import budget, model, netlist, probes, rf, spbench, spice, trim
 
 MODES = ("hg", "lp")
-# The model's noise sources in the groups of doc/budget.md
-GROUPS = {"m1": "m1", "m2": "m2", "rl1a": "rl1", "rl1b": "rl1", "sw1": "rl1", "rl2a": "rl2", "rl2b": "rl2",
-          "sw2": "rl2", "m3a": "sum", "m3b": "sum", "rg3": "sum", "rg3a": "sum", "m5": "buf", "rf": "buf",
-          "rg5": "buf", "rls": "ls", "rpk1": "peaking", "rpk2": "peaking", "rpk5": "peaking", "rg1": "rg1",
-          "rg2": "m2_bias"}
 GAIN_FREQUENCIES = (2e9, 4e9, 6e9)
 
 
@@ -32,7 +27,8 @@ def compare(params, folder):
     search = spbench.summary({code: spbench.code_figures(folder, code) for code in trim.CODES})
     s21, nf = transistors(folder, picked)
     predicted = model.sweep(params, GAIN_FREQUENCIES, picked)
-    nf_model = model.noise_figure_db(params, model.TEST_FREQUENCY, picked)
+    at_test = model.response(params, model.TEST_FREQUENCY, picked)
+    nf_model = 10 * np.log10(at_test["noise_factor"])
     design = model.design(params, picked)
     steps = np.diff([abs(model_rho[code]) for code in trim.CODES])
     units = {code: trim.ALWAYS_ON * params.trim_current[code] / params.trim_current[0] for code in trim.CODES}
@@ -59,9 +55,8 @@ def compare(params, folder):
         figures[f"rho_deg_{tag}_model"] = float(np.degrees(np.angle(ratio)))
     for code, value in units.items():
         figures[f"m2_units_code{code}"] = value
-    terms = model.response(params, model.TEST_FREQUENCY, picked)["noise_terms"]
-    for name, value in terms.items():
-        group = f"f_{GROUPS.get(name, 'other')}_4g_model"
+    for name, value in at_test["noise_terms"].items():
+        group = f"f_{budget.ROLES.get(name, 'other')}_4g_model"
         figures[group] = figures.get(group, 0.0) + value
     return figures
 
@@ -91,12 +86,7 @@ def main(argv=None):
             # Each mode in a folder of its own, since the decks name their files alike
             place = folder / mode
             place.mkdir(exist_ok=True)
-            (place / probes.FILE).unlink(missing_ok=True)
-            path = place / f"{mode}.sp"
-            path.write_text(spbench.deck(mode, header, netlist_path, temp,
-                                         probes=lambda code: probes.control_lines(blocks, code)))
-            spice.run(path, place, arguments.minutes)
-            params = probes.parameters(blocks, probes.read(place / probes.FILE), temp)
+            _, params = spbench.probed_run(mode, place, header, netlist_path, temp, blocks, arguments.minutes)
             results[mode] = compare(params, place)
     except (RuntimeError, ValueError) as problem:
         sys.exit(f"model: {problem}")

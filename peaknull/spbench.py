@@ -62,6 +62,17 @@ def deck(mode, header, netlist, temp, probes=None):
     return "\n".join(lines)
 
 
+def probed_run(mode, place, header, netlist_path, temp, blocks, minutes, also=None):
+    """Runs the deck with the model's probes (and ``also(code)``'s lines) in ``place``; returns the log
+    and the model's parameters from that same run."""
+    (place / probes.FILE).unlink(missing_ok=True)
+    path = place / f"{mode}.sp"
+    path.write_text(deck(mode, header, netlist_path, temp,
+                         probes=lambda code: probes.control_lines(blocks, code) + (also(code) if also else [])))
+    log = spice.run(path, place, minutes)
+    return log, probes.parameters(blocks, probes.read(place / probes.FILE), temp)
+
+
 def circuit(mode, header, netlist, temp):
     """Title, includes and the part between 50-ohm ports, as lines; the code is set by b0 b1 b2.
 
@@ -179,15 +190,10 @@ def main(argv=None):
     bench = spice.environment("spbench")
     folder, header, netlist_path, temp = bench.folder, bench.header, bench.netlist, bench.temp
 
-    path = folder / f"{arguments.mode}.sp"
     try:
         blocks = probes.find(netlist.read([netlist_path, TOP]))
-        (folder / probes.FILE).unlink(missing_ok=True)
-        path.write_text(deck(arguments.mode, header, netlist_path, temp,
-                             probes=lambda code: probes.control_lines(blocks, code)))
-        log = spice.run(path, folder, arguments.minutes)
+        log, params = probed_run(arguments.mode, folder, header, netlist_path, temp, blocks, arguments.minutes)
         per_code = {code: code_figures(folder, code) for code in CODES}
-        params = probes.parameters(blocks, probes.read(folder / probes.FILE), temp)
         model_rho = model.rho_by_code(params)
         figures = summary(per_code, trim.pick_balance(model_rho))
         figures.update(spice.log_counts(log))
