@@ -33,7 +33,8 @@ tests in `tests/test_model.py` hold the model to them on a network of ideal part
   output voltage per ampere of source k, S_k is a transistor's drain noise density at its own
   temperature or 4 k T / R of a resistor at the circuit's, and the source is held at T0 = 290 K;
 - the trim law: M2's current I2(k) is read at every code, gm2 and its noise follow (I2(k)/I2(4))^n
-  and gds2 follows I2(k)/I2(4). The exponent n comes from gm2 at codes 0 and 7 (0.67 to 0.70 at tt).
+  and gds2 follows I2(k)/I2(4). The exponent n comes from gm2 at codes 0 and 7 (0.68 in HG and
+  0.69 in LP at tt, bench model, extracted).
 
 The pick is the code whose |rho| at 4 GHz is nearest 1, by the same function as the benches
 (`peaknull.trim.pick_balance`).
