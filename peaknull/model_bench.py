@@ -28,7 +28,7 @@ def compare(params, folder):
     s21, nf = transistors(folder, picked)
     predicted = model.sweep(params, GAIN_FREQUENCIES, picked)
     at_test = model.response(params, model.TEST_FREQUENCY, picked)
-    nf_model = 10 * np.log10(at_test["noise_factor"])
+    nf_model = rf.db10(at_test["noise_factor"])
     design = model.design(params, picked)
     steps = np.diff([abs(model_rho[code]) for code in trim.CODES])
     units = {code: trim.ALWAYS_ON * params.trim_current[code] / params.trim_current[0] for code in trim.CODES}
