@@ -135,9 +135,9 @@ add no element, so a sample's devices take the same draws with them as without (
 at every corner in both modes, the model's IIP3 and 1 dB compression at tt beside the transistors'
 two-tone IIP3, and Touchstone files with noise parameters of the extracted core at the model's code for
 each corner and mode, written into `build/records/touchstone/` and not committed. At tt in HG the model
-gives IIP3 = -9.82 dBm and 1 dB input compression at -8.70 dBm at code 4, where the transistors' two
-tones read -8.91 dBm; the buffer makes most of the third-order product and M3b's headroom sets the
-compression.
+gives IIP3 = -9.82 dBm and 1 dB input compression at -8.70 dBm at code 4, where the extracted
+transistors' two tones read -8.91 dBm (bench iip3 of the sign-off run); the buffer makes most of the
+third-order product and M3b's headroom sets the compression.
 
 ### Blanking after power-up and mode change
 
