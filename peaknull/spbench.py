@@ -13,6 +13,7 @@ TOP = ROOT / "top" / "peak_null.spice"
 BAND = (2e9, 6e9)
 STABILITY = (0.1e9, 20e9)
 STABILITY_STOP = 2.12e10  # the 40-a-decade grid from 0.1 GHz steps over 20 GHz to 21.1 GHz
+PAD = "100f"                # each port's pad capacitance, the datasheet's largest; S21 is also run with none
 TEST_FREQUENCY = 4e9
 NODES = ("v(xdut.xcore.d1)", "v(xdut.xcore.d2)", "v(xdut.sum)")
 SPARAMS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
@@ -39,6 +40,7 @@ def deck(mode, header, netlist, temp, probes=None):
         lines += [
             f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
             "alterparam zport=50", "alterparam rseries=1m", "alterparam ain=1", "alterparam atest=0",
+            f"alterparam cpad={PAD}",
             "reset",
             *(probes(code) if probes else []),
             f"sp dec 40 {STABILITY[0]:g} {STABILITY_STOP:g}",
@@ -47,7 +49,11 @@ def deck(mode, header, netlist, temp, probes=None):
             f"wrdata band_{code}.txt {' '.join(SPARAMS)}",
             f"ac lin 1 {TEST_FREQUENCY:g} {TEST_FREQUENCY:g}",
             f"wrdata signal_{code}.txt {nodes}",
-            "alterparam ain=0", "alterparam atest=1",
+            "alterparam cpad=0",
+            "reset",
+            f"sp lin 81 {BAND[0]:g} {BAND[1]:g}",
+            f"wrdata band_nopad_{code}.txt {' '.join(SPARAMS)}",
+            f"alterparam cpad={PAD}", "alterparam ain=0", "alterparam atest=1",
             "reset",
             f"ac lin 1 {TEST_FREQUENCY:g} {TEST_FREQUENCY:g}",
             f"wrdata test_{code}.txt {nodes}",
@@ -86,7 +92,7 @@ def circuit(mode, header, netlist, temp):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{TOP}"',
-        ".param zport=50 rseries=1m ain=1 atest=0 b0=0 b1=0 b2=1",
+        f".param zport=50 rseries=1m ain=1 atest=0 b0=0 b1=0 b2=1 cpad={PAD}",
         "",
         "* SUPPLY, REFERENCE, PINS",
         "vdd vdd 0 {vdd}",
@@ -102,8 +108,8 @@ def circuit(mode, header, netlist, temp):
         "",
         "* PART",
         "xdut rfin rfout vdd 0 iref mode code0 code1 code2 peak_null",
-        "cpadin rfin 0 100f",
-        "cpadout rfout 0 100f",
+        "cpadin rfin 0 {cpad}",
+        "cpadout rfout 0 {cpad}",
         "",
         *ports(temp),
         "",
@@ -132,6 +138,7 @@ def sparameters(table):
 def code_figures(folder, code):
     """Band, stability, noise and cancellation figures of one code."""
     band = spice.read_wrdata(folder / f"band_{code}.txt", SPARAMS)
+    bare = spice.read_wrdata(folder / f"band_nopad_{code}.txt", SPARAMS)
     stability = spice.read_wrdata(folder / f"stability_{code}.txt", SPARAMS)
     signal = spice.read_wrdata(folder / f"signal_{code}.txt", NODES)
     test = spice.read_wrdata(folder / f"test_{code}.txt", NODES)
@@ -142,6 +149,7 @@ def code_figures(folder, code):
     ratio = trim.rho(*(test[node][0] for node in NODES), *(signal[node][0] for node in NODES))
     return {
         "s21_min_db": rf.worst(band["frequency"], rf.db20(band["s_2_1"]), *BAND, "min")[0],
+        "s21_nopad_min_db": rf.worst(bare["frequency"], rf.db20(bare["s_2_1"]), *BAND, "min")[0],
         "s11_max_db": rf.worst(band["frequency"], rf.db20(band["s_1_1"]), *BAND, "max")[0],
         "nf_max_db": rf.worst(noise["frequency"], nf, *BAND, "max")[0],
         "nf_4g_db": float(np.interp(TEST_FREQUENCY, noise["frequency"], nf)),
@@ -165,6 +173,8 @@ def summary(per_code, picked=None):
     ratio = chosen["rho"]
     return {
         "s21_min_db": chosen["s21_min_db"],
+        "s21_nopad_min_db": chosen["s21_nopad_min_db"],
+        "s21_pads_min_db": min(chosen["s21_min_db"], chosen["s21_nopad_min_db"]),
         "s11_max_db": chosen["s11_max_db"],
         "nf_max_db": chosen["nf_max_db"],
         "nf_untrimmed_max_db": per_code[trim.UNTRIMMED_CODE]["nf_max_db"],

@@ -8,9 +8,9 @@ from peaknull.rf import noise_figure_db
 from peaknull.spice import read_wrdata, run
 
 
-def figures(rho, k=2.0, delta=0.5, nf=3.0):
-    return {"s21_min_db": 14.0, "s11_max_db": -12.0, "nf_max_db": nf, "nf_4g_db": nf - 0.5,
-            "k_min": k, "delta_max": delta, "rho": complex(rho)}
+def figures(rho, k=2.0, delta=0.5, nf=3.0, s21=14.0, s21_nopad=13.8):
+    return {"s21_min_db": s21, "s21_nopad_min_db": s21_nopad, "s11_max_db": -12.0, "nf_max_db": nf,
+            "nf_4g_db": nf - 0.5, "k_min": k, "delta_max": delta, "rho": complex(rho)}
 
 
 def per_code(rhos, **columns):
@@ -62,7 +62,54 @@ def test_k_and_delta_worst_over_all_codes(order):
     assert result["delta_max"] == pytest.approx(0.9)
 
 
+# PADS
+@pytest.mark.parametrize("with_pads, without, worst", [(12.4, 11.7, 11.7), (11.6, 12.3, 11.6)])
+def test_s21_worse_of_the_two_pads(with_pads, without, worst):
+    table = per_code([1.0] * 8, s21=[14.0] * 8, s21_nopad=[14.5] * 8)
+    table[4]["s21_min_db"], table[4]["s21_nopad_min_db"] = with_pads, without
+    result = spbench.summary(table, 4)
+    assert result["s21_min_db"] == pytest.approx(with_pads)
+    assert result["s21_nopad_min_db"] == pytest.approx(without)
+    assert result["s21_pads_min_db"] == pytest.approx(worst)
+
+
+def band_file(path, s21_db):
+    """A band file as wrdata writes it, flat S21 of s21_db from 2 to 6 GHz, zero elsewhere."""
+    names = " ".join(f"{name} {name}" for name in spbench.SPARAMS)
+    gain = 10 ** (s21_db / 20)
+    rows = [f"{frequency:.6e} 0 0 {gain} 0 0 0 0 0" for frequency in np.linspace(2e9, 6e9, 5)]
+    path.write_text("\n".join([f"frequency {names}", *rows]) + "\n")
+
+
+def test_bare_pad_band_missing_fails(tmp_path):
+    band_file(tmp_path / "band_0.txt", 14.0)
+    with pytest.raises(ValueError, match="band_nopad_0"):
+        spbench.code_figures(tmp_path, 0)
+
+
+def test_bare_pad_band_garbled_fails(tmp_path):
+    band_file(tmp_path / "band_0.txt", 14.0)
+    (tmp_path / "band_nopad_0.txt").write_text("frequency s_1_1 s_1_1\n2e9 zero 0\n")
+    with pytest.raises(ValueError, match="band_nopad_0"):
+        spbench.code_figures(tmp_path, 0)
+
+
 # DECK
+def test_pads_off_only_for_the_bare_band():
+    hg = spbench.deck("hg", "h.spice", "n.spice", 27.0)
+    control = hg[hg.index(".control"):]
+    assert re.search(r"^cpadin rfin 0 \{cpad\}$", hg, re.M)
+    assert re.search(r"^cpadout rfout 0 \{cpad\}$", hg, re.M)
+    for code in range(8):
+        block = control[control.index(f"wrdata stability_{code}.txt"):]
+        block = block[:block.index(f"wrdata noise_{code}.txt")]
+        before, after = block.split(f"wrdata band_nopad_{code}.txt")
+        assert before.rstrip().splitlines()[-3:-1] == ["alterparam cpad=0", "reset"]
+        assert f"wrdata band_{code}.txt" in before
+        assert "wrdata test_" not in before
+        assert after.index("alterparam cpad=100f") < after.index(f"wrdata test_{code}.txt")
+
+
 def test_source_held_at_290_kelvin():
     hot = spbench.deck("hg", "h.spice", "n.spice", 85.0)
     cold = spbench.deck("lp", "h.spice", "n.spice", -20.0)
