@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-PATTERN = re.compile(r"^(?P<value>-?[0-9.e+-]+) ?(?P<unit>[A-Za-z]*) \((?P<limit>[^)]*)\) at (?P<corner>[\w ]+?)(;|$)")
+# The corner may carry a row's conditions ("ff_hot temp=85.0 vdd=1.08") or a sample ("tt sample 26").
+PATTERN = re.compile(r"^(?P<value>-?[0-9.e+-]+) ?(?P<unit>[A-Za-z]*) \((?P<limit>[^)]*)\) at (?P<corner>[^;]+?)(;|$)")
 
 
 def figure(match):

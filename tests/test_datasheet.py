@@ -74,6 +74,15 @@ def test_model_rows_name_the_model(run):
     assert "| model_nf | at most 0.5 | 0.064 dB | ss_hot | model, extracted | met |" in datasheet.spec_table(report)
 
 
+def test_row_conditions_kept_with_the_corner(run):
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append(
+        {"name": "s21_hg_low_supply", "status": "fail",
+         "text": "11.684 dB (at least 12) at ff_hot temp=85.0 vdd=1.08; 5 values from 11.684 to 12.502, 2 outside"})
+    row = "| s21_hg_low_supply | at least 12 | 11.68 dB | ff_hot temp=85.0 vdd=1.08 | extracted | unmet |"
+    assert row in datasheet.spec_table(report)
+
+
 def test_fill_rewrites_marked_blocks(run, tmp_path):
     document = tmp_path / "datasheet.md"
     blocks = "".join(f"## {name}\n<!-- begin {name} -->\nstale text\n<!-- end {name} -->\n"
