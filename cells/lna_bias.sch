@@ -405,7 +405,7 @@ N 4200 -50 4200 -20 {lab=vss}
 C {devices/lab_pin.sym} 4200 -20 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {d5r sits 0.06 V under VDD, within 0.055 V of M5's drain on its choke in both modes.} 4080 540 0 0 0.18 0.18 {}
 T {RF5 alone in LP, RF5 and RF5HG in HG; MPULL5 takes 7.1 uA through MSHIFT5.} 4080 560 0 0 0.18 0.18 {}
-T {M5 reads 3.14 mA in HG and 1.78 mA in LP at tt.} 4080 580 0 0 0.18 0.18 {}
+T {RF5HG sets M5's extra current in HG, for HG S21 at 2 GHz at the low supply.} 4080 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4360 -320 0 0 {name=RF5 w=0.5e-6 l=5.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4360 -350 4360 -380 {lab=vdd}
 C {devices/lab_pin.sym} 4360 -380 0 0 {name=l142 sig_type=std_logic lab=vdd}
@@ -414,7 +414,7 @@ N 4360 -290 4360 -250 {lab=f5}
 C {devices/lab_pin.sym} 4360 -250 0 1 {name=l143 sig_type=std_logic lab=f5}
 C {devices/lab_pin.sym} 4320 -220 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4360 -220 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 4500 -320 0 0 {name=RF5HG w=0.5e-6 l=12.32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4500 -320 0 0 {name=RF5HG w=0.5e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4500 -350 4500 -380 {lab=vdd}
 C {devices/lab_pin.sym} 4500 -380 0 0 {name=l146 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4480 -220 0 0 {name=MSWF5HG l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

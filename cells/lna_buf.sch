@@ -32,8 +32,8 @@ C {sg13g2_pr/rppd.sym} -230 90 0 0 {name=Rg5 w=0.5e-6 l=4.63e-6 model=rppd body=
 T {Rg5 2.5 kohm, gate RC 11 to 17 ns
 over the corners} -210 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M5 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M5 120 um, 3.14 mA in HG and 1.78 mA in LP at tt.
-80 um gained only 0.1 dB of LP S21 at ss_hot} -40 20 0 0 0.2 0.2 {}
+T {M5 120 um: wider loads sum for no more gain;
+its current in each mode is set in lna_bias} -40 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -175 0 0 0 {name=l11 lab=g5}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -50 0 0 1 {name=l2 lab=vss}

@@ -251,3 +251,9 @@ run on the extracted core.
        parameters are probed in the same ngspice run.
      - Benches hg, lp and model at every corner; row model_nf (worst 0.064 dB at ss_hot, at most
        0.5 dB, extracted). Both picks are code 7 at every corner and in every mismatch sample.
+   * - S3
+     - HG S21 read 11.68 dB at ff, 1.08 V and 85 C without pads, unseen because no corner paired ff or
+       tt with 1.08 V.
+     - Serious
+     - M5 carries 14% more current in HG (RF5HG).
+     - Row s21_hg_low_supply (bench hg, extracted, 0 and 100 fF pads).

@@ -227,3 +227,26 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
 - Fix: the fault types those positions as always-on units, which is drawable. The MSB still switches 4
   units, and the law reads 21, 22.7, 24.4, 26.0, 24.4, 26.0, 27.7, 29.4 units at tt (trim bench on the
   patched copy), so trim_law (5.6 units) and the model's monotonic rho both fail.
+
+## HG S21 under 12 dB at the low supply and hot
+- Seen: at 1.08 V and 85 C, HG and code 7 on the extracted core, S21 at 2 GHz read 11.68 dB on ff
+  transistors with bcs passives and no pads (11.83 dB with 100 fF) and 11.92 dB at tt without pads
+  (`signoff sim signoff/peak_null.toml hg --corner tt,ss_hot,ff_hot --at vdd=1.08 --at temp=85`). The
+  sign-off read s21_hg met, because its corners pair ff only with 1.32 V and tt only with 1.2 V and
+  27 C, and the hg bench had 100 fF pads only.
+- Cause: 2 GHz is the band edge where the shunt peaking adds nothing, and the choke and Cout leave the
+  buffer under 1 V/V into 50 ohm there. From 1.32 to 1.08 V at ff and 85 C the bias currents fall, M5's
+  by 12%, the summing stack's by 10%, M2's by 6% and M1's by 5% (probes of the hg bench at code 4).
+  Each replica's current is a difference of about 60 mV across its feed resistor, and the
+  channel-length modulation of the sink and the level shifter moves that difference by a few mV over
+  the supply range. The buffer alone lost 0.69 of the 0.97 dB (budget bench at ff_hot, 1.08 and 1.32 V).
+- Tried, on scratch copies of that run's netlists at ff, 1.08 V and 85 C without pads: M3's HG feed
+  (RF3HG 41.8 to 30 um) gained 0.08 dB for 0.18 mA and M1's (RF1 12.94 to 11 um) 0.02 dB; RF at
+  4 kohm gained 0.25 dB in both modes and Cout at 6 pF lost 0.29 dB, both moving the output network
+  that no row holds.
+- Fix: RF5HG from 12.32 to 9.0 um, so M5 runs 3.57 in place of 3.14 mA in HG at tt (operating point)
+  and LP is unchanged. The new row s21_hg_low_supply holds HG S21 at 1.08 V and 85 C at each corner,
+  the worse of 0 and 100 fF pads. Over the twelve supply and temperature ends of tt, ss and ff the
+  worst HG S21 is now 12.40 dB (ff, 1.08 V, 85 C, no pads; `signoff sim signoff/peak_null.toml hg
+  --corner tt,ss_hot,ff_hot --at vdd=1.08,1.32 --at temp=-20,85`), and HG power at tt 13.24 mW (tran). The
+  two-tone IIP3 at tt, a stretch row already unmet, fell from -8.91 to -9.42 dBm with the gain.
