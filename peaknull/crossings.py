@@ -86,7 +86,8 @@ def document(found, bounds, crossings, command):
     unknown = {row for row, _ in found} - set(bounds)
     if unknown:
         raise ValueError(f"rows without a limit in the configurations: {sorted(unknown)}")
-    rows = [row for row in bounds if any(key[0] == row for key in found)]
+    # A row with its own supply and temperature (an at key) is found under 'NAME temp=.. vdd=..' only
+    rows = [row for row in bounds if any((row, corner) in found for corner in names)]
     lines = [HEAD.format(command=command, corners=table),
              "| row | limit | " + " | ".join(names) + " |",
              "|---|---|" + "---|" * len(names)]

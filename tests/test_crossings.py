@@ -28,6 +28,12 @@ def test_document_marks_misses_and_absent_corners():
     assert "4.2 dB |" in noise and "missed" not in noise
 
 
+def test_row_at_its_own_conditions_left_out():
+    found = {("gain", "ff_hot_lowv"): 12.5, ("noise", "ff_hot_lowv temp=85 vdd=1.08"): 4.0}
+    text = document(found, BOUNDS, CROSSINGS, "make crossings")
+    assert "| gain " in text and "| noise " not in text
+
+
 def test_row_without_limit_fails():
     with pytest.raises(ValueError):
         document({("unknown", "ss_cold_rlow"): 1.0}, BOUNDS, CROSSINGS, "make crossings")
