@@ -107,8 +107,9 @@ the noise figure against code, on the extracted core, from the hg and lp benches
 are the limits.
 
 The crossings that the ranges allow (passives opposite to the MOS corner, hot and cold, and fast and
-hot at 1.08 V) are in `doc/crossings.md`, from `make crossings`. On the extracted core HG and LP S21 miss at
-ss_hot_rlow (11.49 and 6.99 dB) and at ff_hot_lowv (11.83 and 7.91 dB). The gain and noise budget at tt is in
+hot at 1.08 V) are in `doc/crossings.md`, from `make crossings`. On the extracted core LP S21 misses at
+ss_hot_rlow (6.99 dB) and at ff_hot_lowv (7.91 dB), while HG S21 holds at every crossing (12.18 dB at
+ss_hot_rlow at worst). The gain and noise budget at tt is in
 `doc/budget.md`, from `make budget`.
 
 ## Model

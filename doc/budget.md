@@ -15,15 +15,15 @@ The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` 
 
 | | 2 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| 2 v(x) / vs, the input divider with Ls and the pads | 0.795 | 0.859 | 1.045 |
-| d1 / x, common gate with the boost | 5.216 | 7.883 | 7.294 |
-| g2 / x, the Cd divider | 0.906 | 0.921 | 0.947 |
-| d2 / g2, the cancelling stage with peaked RL2 | 3.997 | 3.987 | 2.266 |
+| 2 v(x) / vs, the input divider with Ls and the pads | 0.795 | 0.859 | 1.043 |
+| d1 / x, common gate with the boost | 5.217 | 7.891 | 7.292 |
+| g2 / x, the Cd divider | 0.906 | 0.921 | 0.946 |
+| d2 / g2, the cancelling stage with peaked RL2 | 3.996 | 3.986 | 2.274 |
 | g3 / d2, the C3 divider | 0.921 | 0.918 | 0.927 |
-| sum / x, the summing stage output | 6.503 | 7.635 | 5.509 |
-| g5 / sum, the C5 divider | 0.947 | 0.947 | 0.948 |
-| RFOUT / g5, the buffer into 50 ohm | 0.974 | 1.312 | 1.357 |
-| S21 (dB) | 13.6 | 18.2 | 17.4 |
+| sum / x, the summing stage output | 6.497 | 7.607 | 5.468 |
+| g5 / sum, the C5 divider | 0.946 | 0.945 | 0.946 |
+| RFOUT / g5, the buffer into 50 ohm | 1.061 | 1.426 | 1.475 |
+| S21 (dB) | 14.3 | 18.9 | 18.0 |
 
 ## Gain in LP
 
@@ -47,15 +47,15 @@ The HG tables come from `signoff sim signoff/peak_null.toml budget --corner tt` 
 | RL1 and its mode switch | 0.292 | 0.212 | 0.089 |
 | RL2 and the mode switch | 0.143 | 0.078 | 0.024 |
 | summing stage (M3a, M3b, Rg3a, Rg3) | 0.226 | 0.132 | 0.172 |
-| buffer (M5, RF, Rg5) | 0.119 | 0.068 | 0.077 |
+| buffer (M5, RF, Rg5) | 0.108 | 0.062 | 0.071 |
 | loss of Ls | 0.094 | 0.024 | 0.011 |
 | M1, the residue after cancellation | 0.003 | 0.065 | 0.156 |
 | Rg2, M2r and its replica load | 0.012 | 0.013 | 0.013 |
-| loss of the peaking inductors | 0.048 | 0.033 | 0.033 |
+| loss of the peaking inductors | 0.045 | 0.033 | 0.033 |
 | Rg1 | 0.002 | 0.002 | 0.003 |
 | bias and trim | 0.000 | 0.001 | 0.002 |
-| noise factor F | 2.58 | 2.18 | 2.15 |
-| noise figure (dB) | 4.12 | 3.38 | 3.33 |
+| noise factor F | 2.57 | 2.17 | 2.15 |
+| noise figure (dB) | 4.10 | 3.37 | 3.32 |
 
 ## Noise in LP
 

@@ -147,9 +147,9 @@ at the same code:
 
 The budgets at tt and code 4 are in `doc/budget.md` (`make budget`, extracted core). At 4 GHz in HG the
 common-gate stage with the boost gains 7.9 from x to d1 and the cancelling stage 4.0 from g2 to d2, the
-coupling-cap dividers pass 0.92 to 0.95, and the buffer gains 1.31 into 50 ohm. Of F - 1 = 1.18 at
-4 GHz in HG, M2 takes 0.55, RL1 0.21, the summing stage 0.13, RL2 0.08, the buffer 0.07 and M1's
-residue after cancellation 0.07. In LP M2 takes 0.92 of F - 1 = 2.16, and the summing stage and the
+coupling-cap dividers pass 0.92 to 0.95, and the buffer gains 1.43 into 50 ohm. Of F - 1 = 1.17 at
+4 GHz in HG, M2 takes 0.55, RL1 0.21, the summing stage 0.13, RL2 0.08, M1's residue after
+cancellation 0.07 and the buffer 0.06. In LP M2 takes 0.92 of F - 1 = 2.16, and the summing stage and the
 buffer grow toward 6 GHz.
 
 ## Supply power

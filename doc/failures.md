@@ -249,4 +249,6 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
   the worse of 0 and 100 fF pads. Over the twelve supply and temperature ends of tt, ss and ff the
   worst HG S21 is now 12.40 dB (ff, 1.08 V, 85 C, no pads; `signoff sim signoff/peak_null.toml hg
   --corner tt,ss_hot,ff_hot --at vdd=1.08,1.32 --at temp=-20,85`), and HG power at tt 13.24 mW (tran). The
-  two-tone IIP3 at tt, a stretch row already unmet, fell from -8.91 to -9.42 dBm with the gain.
+  two-tone IIP3 at tt, a stretch row already unmet, fell from -8.91 to -9.42 dBm with the gain. HG S21
+  at the crossings ss_hot_rlow and ff_hot_lowv rose from 11.49 and 11.83 dB to 12.18 and 12.54 dB
+  (`make crossings`, 100 fF pads).
