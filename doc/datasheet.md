@@ -43,7 +43,9 @@ and 8 switched ones, so M2's current spans 0.75 to 1.25 of its nominal in equal 
 The rows of the specification and the project's own rows, worst over the five corners (tt; ss_hot and
 ss_cold at 1.08 V; ff_cold and ff_hot at 1.32 V; -20 and 85 C), with 30 fixed-seed mismatch samples at
 tt for nf_hg_mismatch. Band figures are the worst over 2 to 6 GHz; k and delta over 0.1 to 20 GHz and
-the eight codes. The stretch rows gate nothing.
+the eight codes. The stretch rows gate nothing. Every row is taken with 100 fF of pad capacitance at
+each port, and s21_hg_low_supply also without pads: it holds HG S21 at 1.08 V and 85 C on the tt, ss
+and ff transistors with each corner's passives, where HG gain is least.
 
 <!-- begin spec -->
 | row | limit | worst figure | corner | source | verdict |
