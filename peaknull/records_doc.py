@@ -68,39 +68,34 @@ def power(values, text, name):
 
 
 def linearity(run):
+    """The model's HG IIP3 at its pick and at code 4, beside the transistors' two tones at code 4."""
     path = runs.folder(run, "distortion", "tt") / "command.log"
     values = runs.log_values(path)
     text = path.read_text()
     two_tone = runs.folder(run, "iip3", "tt") / "post.log"
     measured = runs.number(runs.log_values(two_tone), "iip3_dbm", two_tone)
+    found = re.search(r"^hg at code (\d), per tone$", text, re.M)
+    if not found:
+        raise ValueError(f"{path}: no line 'hg at code N, per tone'")
     lines = ["## Linearity at tt", "",
              "The model's IIP3 comes from the third-order coefficients of each signal-path device's swept "
-             "curve, carried through the model's network; its 1 dB compression point from the devices' "
-             "describing functions on the same network (`peaknull/distortion.py`, bench distortion). The "
+             "curve, carried through the model's network (`peaknull/distortion.py`, bench distortion). The "
              "transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, "
              "on the extracted core.", "",
-             "| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part "
-             "| most compressed at the 1 dB point, its Gm / gm |",
-             "|---|---|---|---|---|---|"]
-    for mode in runs.MODES:
-        found = re.search(rf"^{mode} at code (\d), per tone$", text, re.M)
-        if not found:
-            raise ValueError(f"{path}: no line '{mode} at code N, per tone'")
-        picked = int(found[1])
-        for tag, code in ((mode, "model's"), (f"{mode}_code4", "4")):
-            shares = {role: runs.number(values, f"im3_share_{role}_{tag}", path) for role in DEVICES}
-            leader = max(shares, key=shares.get)
-            shown = "4" if code == "4" else str(picked)
-            ratios = {role: runs.number(values, f"gm_ratio_at_p1db_{role}_{tag}", path)
-                      for role in shares if f"gm_ratio_at_p1db_{role}_{tag}" in values}
-            squeezed = f"{DEVICES[min(ratios, key=ratios.get)]}, {min(ratios.values()):.2f}" if ratios else "none"
-            lines.append(f"| {mode.upper()} | {shown} | {power(values, text, f'iip3_model_{tag}_dbm')} | "
-                         f"{power(values, text, f'p1db_model_{tag}_dbm')} | {DEVICES[leader]}, "
-                         f"{100 * shares[leader]:.0f}% | {squeezed} |")
-    lines += ["", f"The transistors read IIP3 = {measured:.2f} dBm (HG, code 4). In the model the buffer makes most "
-              "of the third-order product, while the 1 dB point is set by the summing node's headroom (M3b "
-              "leaving saturation). The devices sit in moderate inversion, so the gain first rises with "
-              "power before it falls, and the 1 dB point lies above the IIP3.", ""]
+             "| mode | code | model IIP3 | largest third-order part |",
+             "|---|---|---|---|"]
+    for tag, code in (("hg", found[1]), ("hg_code4", "4")):
+        shares = {role: runs.number(values, f"im3_share_{role}_{tag}", path) for role in DEVICES}
+        leader = max(shares, key=shares.get)
+        lines.append(f"| HG | {code} | {power(values, text, f'iip3_model_{tag}_dbm')} | {DEVICES[leader]}, "
+                     f"{100 * shares[leader]:.0f}% |")
+    model_code4 = runs.number(values, "iip3_model_hg_code4_dbm", path)
+    side = "above" if model_code4 > measured else "under"
+    lines += ["", f"The transistors read IIP3 = {measured:.2f} dBm (HG, code 4), so the model's figure at that "
+              f"code lies {abs(model_code4 - measured):.2f} dB {side} theirs. The model's 1 dB compression "
+              "point and its LP figures are not given: on the transistors the gain falls from the smallest "
+              "input while the supply current rises under the tone, a bias shift that the model leaves out, "
+              "and no transistor two-tone run checks LP.", ""]
     return lines
 
 

@@ -13,66 +13,66 @@ S21 is the least and the noise figure the largest over 2 to 6 GHz. Each code's f
 
 | code | S21 min (dB) | noise figure max (dB) | noise figure at 4 GHz (dB) |
 |---|---|---|---|
-| 0 | 13.01 | 4.50 | 3.74 |
-| 1 | 13.18 | 4.37 | 3.62 |
-| 2 | 13.33 | 4.26 | 3.52 |
-| 3 | 13.46 | 4.16 | 3.43 |
-| 4 | 13.59 | 4.07 | 3.35 |
-| 5 | 13.69 | 3.98 | 3.27 |
-| 6 | 13.79 | 3.91 | 3.21 |
-| 7* | 13.88 | 3.84 | 3.14 |
+| 0 | 13.73 | 4.48 | 3.73 |
+| 1 | 13.90 | 4.35 | 3.61 |
+| 2 | 14.05 | 4.24 | 3.51 |
+| 3 | 14.18 | 4.13 | 3.42 |
+| 4 | 14.30 | 4.04 | 3.33 |
+| 5 | 14.41 | 3.96 | 3.26 |
+| 6 | 14.51 | 3.88 | 3.19 |
+| 7* | 14.60 | 3.82 | 3.13 |
 
 ### HG, ss_hot
 
 | code | S21 min (dB) | noise figure max (dB) | noise figure at 4 GHz (dB) |
 |---|---|---|---|
-| 0 | 11.98 | 5.18 | 4.48 |
-| 1 | 12.14 | 5.05 | 4.35 |
-| 2 | 12.28 | 4.93 | 4.24 |
-| 3 | 12.40 | 4.83 | 4.14 |
-| 4 | 12.51 | 4.74 | 4.05 |
-| 5 | 12.60 | 4.65 | 3.97 |
-| 6 | 12.69 | 4.58 | 3.90 |
-| 7* | 12.77 | 4.50 | 3.83 |
+| 0 | 12.68 | 5.15 | 4.46 |
+| 1 | 12.83 | 5.02 | 4.34 |
+| 2 | 12.97 | 4.91 | 4.23 |
+| 3 | 13.09 | 4.80 | 4.13 |
+| 4 | 13.20 | 4.71 | 4.04 |
+| 5 | 13.30 | 4.63 | 3.96 |
+| 6 | 13.39 | 4.55 | 3.89 |
+| 7* | 13.47 | 4.48 | 3.82 |
 
 ### HG, ss_cold
 
 | code | S21 min (dB) | noise figure max (dB) | noise figure at 4 GHz (dB) |
 |---|---|---|---|
-| 0 | 14.00 | 3.74 | 3.14 |
-| 1 | 14.15 | 3.63 | 3.04 |
-| 2 | 14.28 | 3.54 | 2.96 |
-| 3 | 14.39 | 3.46 | 2.88 |
-| 4 | 14.50 | 3.38 | 2.81 |
-| 5 | 14.59 | 3.31 | 2.75 |
-| 6 | 14.67 | 3.25 | 2.70 |
-| 7* | 14.75 | 3.20 | 2.65 |
+| 0 | 14.70 | 3.72 | 3.13 |
+| 1 | 14.85 | 3.61 | 3.04 |
+| 2 | 14.98 | 3.52 | 2.95 |
+| 3 | 15.10 | 3.44 | 2.87 |
+| 4 | 15.20 | 3.37 | 2.81 |
+| 5 | 15.29 | 3.30 | 2.74 |
+| 6 | 15.37 | 3.24 | 2.69 |
+| 7* | 15.45 | 3.18 | 2.64 |
 
 ### HG, ff_cold
 
 | code | S21 min (dB) | noise figure max (dB) | noise figure at 4 GHz (dB) |
 |---|---|---|---|
-| 0 | 13.87 | 3.90 | 3.11 |
-| 1 | 14.04 | 3.78 | 3.01 |
-| 2 | 14.20 | 3.68 | 2.92 |
-| 3 | 14.33 | 3.59 | 2.85 |
-| 4 | 14.45 | 3.51 | 2.77 |
-| 5 | 14.56 | 3.43 | 2.71 |
-| 6 | 14.66 | 3.36 | 2.65 |
-| 7* | 14.75 | 3.30 | 2.60 |
+| 0 | 14.59 | 3.88 | 3.10 |
+| 1 | 14.76 | 3.76 | 3.00 |
+| 2 | 14.91 | 3.66 | 2.91 |
+| 3 | 15.04 | 3.57 | 2.84 |
+| 4 | 15.16 | 3.49 | 2.77 |
+| 5 | 15.27 | 3.41 | 2.70 |
+| 6 | 15.37 | 3.35 | 2.64 |
+| 7* | 15.46 | 3.28 | 2.59 |
 
 ### HG, ff_hot
 
 | code | S21 min (dB) | noise figure max (dB) | noise figure at 4 GHz (dB) |
 |---|---|---|---|
-| 0 | 11.91 | 5.41 | 4.44 |
-| 1 | 12.10 | 5.26 | 4.31 |
-| 2 | 12.26 | 5.13 | 4.19 |
-| 3 | 12.40 | 5.02 | 4.09 |
-| 4 | 12.54 | 4.91 | 4.00 |
-| 5 | 12.66 | 4.82 | 3.92 |
-| 6 | 12.77 | 4.73 | 3.84 |
-| 7* | 12.86 | 4.65 | 3.77 |
+| 0 | 12.61 | 5.38 | 4.42 |
+| 1 | 12.79 | 5.23 | 4.29 |
+| 2 | 12.96 | 5.11 | 4.18 |
+| 3 | 13.10 | 4.99 | 4.08 |
+| 4 | 13.23 | 4.88 | 3.98 |
+| 5 | 13.35 | 4.79 | 3.90 |
+| 6 | 13.46 | 4.70 | 3.82 |
+| 7* | 13.56 | 4.62 | 3.75 |
 
 ### LP, tt
 
@@ -141,16 +141,14 @@ S21 is the least and the noise figure the largest over 2 to 6 GHz. Each code's f
 
 ## Linearity at tt
 
-The model's IIP3 comes from the third-order coefficients of each signal-path device's swept curve, carried through the model's network; its 1 dB compression point from the devices' describing functions on the same network (`peaknull/distortion.py`, bench distortion). The transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, on the extracted core.
+The model's IIP3 comes from the third-order coefficients of each signal-path device's swept curve, carried through the model's network (`peaknull/distortion.py`, bench distortion). The transistors' figure is the iip3 bench: two -30 dBm tones at 4.00 and 4.08 GHz, HG, code 4, on the extracted core.
 
-| mode | code | model IIP3 | model 1 dB compression (input) | largest third-order part | most compressed at the 1 dB point, its Gm / gm |
-|---|---|---|---|---|---|
-| HG | 7 | -10.10 dBm | -9.00 dBm | M5, 78% | M3b, 0.45 |
-| HG | 4 | -9.82 dBm | -8.70 dBm | M5, 78% | M3b, 0.43 |
-| LP | 7 | -10.74 dBm | -2.78 dBm | M5, 83% | M3b, 0.42 |
-| LP | 4 | -10.31 dBm | -2.27 dBm | M5, 82% | M3b, 0.39 |
+| mode | code | model IIP3 | largest third-order part |
+|---|---|---|---|
+| HG | 7 | -9.07 dBm | M5, 73% |
+| HG | 4 | -8.79 dBm | M5, 72% |
 
-The transistors read IIP3 = -8.91 dBm (HG, code 4). In the model the buffer makes most of the third-order product, while the 1 dB point is set by the summing node's headroom (M3b leaving saturation). The devices sit in moderate inversion, so the gain first rises with power before it falls, and the 1 dB point lies above the IIP3.
+The transistors read IIP3 = -9.42 dBm (HG, code 4), so the model's figure at that code lies 0.63 dB above theirs. The model's 1 dB compression point and its LP figures are not given: on the transistors the gain falls from the smallest input while the supply current rises under the tone, a bias shift that the model leaves out, and no transistor two-tone run checks LP.
 
 ## Touchstone files
 
@@ -158,11 +156,11 @@ Each corner and mode is written as `build/records/touchstone/peak_null_MODE_CORN
 
 | mode | corner | code | S21 at 4 GHz (dB) | NFmin at 4 GHz (dB) | NF 50 ohm at 4 GHz (dB) | check (dB) |
 |---|---|---|---|---|---|---|
-| HG | tt | 7 | 18.49 | 3.08 | 3.18 | 4.5e-05 |
-| HG | ss_hot | 7 | 16.76 | 3.74 | 3.90 | 3.8e-05 |
-| HG | ss_cold | 7 | 19.05 | 2.60 | 2.69 | 4.9e-05 |
-| HG | ff_cold | 7 | 19.90 | 2.56 | 2.63 | 5.1e-05 |
-| HG | ff_hot | 7 | 17.85 | 3.67 | 3.80 | 4.0e-05 |
+| HG | tt | 7 | 19.17 | 3.06 | 3.16 | 4.5e-05 |
+| HG | ss_hot | 7 | 17.42 | 3.72 | 3.88 | 3.8e-05 |
+| HG | ss_cold | 7 | 19.71 | 2.59 | 2.68 | 5.0e-05 |
+| HG | ff_cold | 7 | 20.58 | 2.55 | 2.62 | 5.1e-05 |
+| HG | ff_hot | 7 | 18.51 | 3.66 | 3.78 | 4.0e-05 |
 | LP | tt | 7 | 12.22 | 4.32 | 4.66 | 3.1e-05 |
 | LP | ss_hot | 7 | 10.30 | 5.09 | 5.52 | 2.6e-05 |
 | LP | ss_cold | 7 | 12.64 | 3.64 | 3.93 | 3.7e-05 |
