@@ -129,16 +129,18 @@ model's |rho| in both modes, by the trim law that it reads from M2's current.
 
 The hg and lp benches carry the same probes, so every mismatch sample is judged at the pick of a model
 built from that sample's own ngspice run. The probes are `op` and `print` lines in the control block and
-add no element, so a sample's devices take the same draws with them as without (nf_hg_mismatch reads
-4.042 dB at sample 26 both before the probes and with them).
+add no element, so a sample's devices take the same draws with them as without (when the probes were
+added, nf_hg_mismatch read the same at its worst sample in runs with and without them).
 
 `make records` (outside CI) types out `doc/records.md`: the model's S21 and noise figure against code
-at every corner in both modes, the model's IIP3 and 1 dB compression at tt beside the transistors'
-two-tone IIP3, and Touchstone files with noise parameters of the extracted core at the model's code for
-each corner and mode, written into `build/records/touchstone/` and not committed. At tt in HG the model
-gives IIP3 = -9.82 dBm and 1 dB input compression at -8.70 dBm at code 4, where the extracted
-transistors' two tones read -8.91 dBm (bench iip3 of the sign-off run); the buffer makes most of the
-third-order product and M3b's headroom sets the compression.
+at every corner in both modes, the model's HG IIP3 at tt beside the transistors' two-tone IIP3, and
+Touchstone files with noise parameters of the extracted core at the model's code for each corner and
+mode, written into `build/records/touchstone/` and not committed. At tt in HG and code 4 the model gives
+IIP3 = -8.79 dBm, 0.63 dB above the extracted transistors' two tones (-9.42 dBm, bench iip3), and puts
+most of the third-order product in the buffer. On the transistors the gain falls from the smallest
+input and is 1 dB down below the two-tone IIP3, while the supply current rises under the tone. The
+model leaves that bias shift out, so its compression point is not quoted, nor its LP IIP3, which no
+transistor two-tone run checks.
 
 ### Blanking after power-up and mode change
 

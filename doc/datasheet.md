@@ -34,6 +34,14 @@ another run. The tables of rows, noise figure, model and power are typed into th
 | source and load | 50 ohm, with up to 100 fF of pad capacitance at each port |
 | MODE and CODE | static CMOS levels; CODE is written with MODE, at the code that the model picks for the mode and corner |
 | process corners | tt, ss and ff with the passives at their typical, worst and best cases |
+| VDD and VSS connections | no series inductance at the pins |
+
+Every figure holds with VDD and VSS connected at the pins with no series inductance, which is how the
+amplifier is simulated. Ls and the load return through VSS together, so an inductance in the ground
+connection is shared by the input and the output. One of the order of a bond wire makes the amplifier
+potentially unstable (k under 1) and spoils the input match, and an inductance in the supply connection
+spoils the match. Both connections must therefore have low inductance, for example several parallel
+bonds or bumps.
 
 The trim current is I(k) = IU (21 + 2k) for code k = 0 to 7, from 21 always-on unit sources and 2, 4
 and 8 switched ones, so M2's current spans 0.75 to 1.25 of its nominal in equal steps.
@@ -175,24 +183,17 @@ of 11 to 26 mV on RFOUT.
 
 ## Linearity
 
-At tt in HG and code 4 the extracted transistors read IIP3 = -8.91 dBm in a two-tone test at 4.00 and
-4.08 GHz with -30 dBm per tone (bench iip3; the stretch row asks for -8 dBm). The model's figures come
-from `make records` (bench distortion, `doc/records.md`): third-order coefficients of each device's
-swept curve for IIP3, and the devices' describing functions over gate and drain swing for the 1 dB
-compression point, both carried through the model's network.
+At tt in HG and code 4 the extracted transistors read IIP3 = -9.42 dBm in a two-tone test at 4.00 and
+4.08 GHz with -30 dBm per tone (bench iip3; the stretch row asks for -8 dBm). The model's IIP3, from
+the third-order coefficients of each device's swept curve carried through its network (`make records`,
+bench distortion, `doc/records.md`), is -8.79 dBm at code 4 and -9.07 dBm at code 7, so at code 4 it
+lies 0.63 dB above the transistors'. In the model the buffer M5 makes about 72% of the third-order
+product.
 
-| mode | code | IIP3 (model) | 1 dB input compression (model) |
-|---|---|---|---|
-| HG | 7 | -10.10 dBm | -9.00 dBm |
-| HG | 4 | -9.82 dBm | -8.70 dBm |
-| LP | 7 | -10.74 dBm | -2.78 dBm |
-| LP | 4 | -10.31 dBm | -2.27 dBm |
-
-The buffer M5 makes about 80% of the third-order product. Compression is set by the summing node's
-headroom, where M3b leaves saturation first. The devices sit in moderate inversion, so the gain first
-rises with power, and the 1 dB point lies above the IIP3. The model leaves out harmonics and bias
-shift, so the LP compression figures, reached with gate swings of several hundred millivolts, are
-rough.
+On the transistors the gain falls from the smallest input, and it is 1 dB down at an input below the
+two-tone IIP3. The supply current rises under the tone, a bias shift that the model leaves out, so no
+compression point is quoted. No LP figure is quoted either, because no transistor two-tone run checks
+LP.
 
 ## Layout
 

@@ -252,3 +252,28 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
   two-tone IIP3 at tt, a stretch row already unmet, fell from -8.91 to -9.42 dBm with the gain. HG S21
   at the crossings ss_hot_rlow and ff_hot_lowv rose from 11.49 and 11.83 dB to 12.18 and 12.54 dB
   (`make crossings`, 100 fF pads).
+
+## Model compression quoted against the transistors
+- Seen: the datasheet, the README and the records gave the model's 1 dB input compression (-9.00 and
+  -8.70 dBm in HG, -2.78 and -2.27 dBm in LP) and said that the gain first rises with power, so the 1 dB
+  point lay above the IIP3. A single 4 GHz tone on the extracted core at tt, HG (a scratch copy of the
+  tran deck's source, pads and load, 80 ns at each power, gain read over 70 to 80 ns) gave at code 7
+  19.18, 18.93, 18.69, 18.53, 18.29, 17.76 and 16.69 dB at -30, -20, -16, -14, -12, -10 and -8 dBm
+  available, 1 dB down near -11.3 dBm and below the two-tone IIP3 of -9.42 dBm (bench iip3, code 4),
+  and code 4 read the same within 0.3 dB. The supply current rose from 11.3 to 19.3 mA at -12 dBm.
+- Cause: the model's describing functions hold each device's bias fixed, while the tone shifts the
+  bias of the whole chain.
+- Fix: the compression figures and the LP IIP3 figures, which no transistor two-tone run checks, are
+  withdrawn from the datasheet, the README and `doc/records.md`; the records state on which side of the
+  transistors' IIP3 the model's lies (0.63 dB above at code 4, `make records`).
+
+## Supply and ground taken as ideal without saying so
+- Seen: every bench feeds VDD and VSS at the pins with no series inductance, and no document said so.
+  With an inductor added in the ground return (hg-style sp run on scratch copies of the extracted
+  netlists at ff_cold, HG, code 7, 100 fF pads), k over 0.1 to 20 GHz read 7.93 with none, 1.47 with
+  0.1 nH, 0.19 with 0.2 nH (near 12 GHz) and -0.38 with 0.5 nH, where S11 rose to -4.2 dB in the band.
+  1 nH in the supply alone kept k at 1.35 and took S11 to -7.8 dB.
+- Cause: Ls and the load return through VSS together, so a ground inductance couples the output back
+  into the input.
+- Fix: the datasheet's operating conditions state that every figure holds with no series inductance
+  at VDD and VSS, and that both connections need low inductance.

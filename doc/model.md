@@ -97,8 +97,8 @@ dependence, which belongs to the d1 and d2 loads.
 The hg and lp benches carry the same probes, so each mismatch sample builds its own model from its own
 ngspice run and is judged at that model's pick. The probes are `op` and `print` lines in the control
 block, and no element is added to the netlist, so the sample's devices take the same draws as they
-would without them: nf_hg_mismatch reads 4.042 dB at sample 26 both in the sign-off run before the
-probes were added and in the run with them. In all 30 samples the model and the search pick code 7.
+would without them: when the probes were added, nf_hg_mismatch read the same at its worst sample in
+sign-off runs with and without them. In all 30 samples the model and the search pick code 7.
 
 ## Trim fault
 
