@@ -108,10 +108,9 @@ run on the extracted core.
      - Large gate-bias RC makes the transient set CI time.
      - Moderate
      - Every gate-bias RC is under 20 ns (Rg2 with Cd and Rg3 with C3 are 19 ns, Rg5 with C5 11 to 17 ns).
-       The bias settles in up to 1.24 us after power-up and 0.86 us after a mode change (R22), so tran
-       opens its idle windows 1.29 us and 0.98 us after the steps.
-     - Bench tran (minutes = 20, about 12 minutes a corner); blk_bias and tran print the settling
-       times.
+       The bias settles in up to 1.51 us after power-up and 1.22 us after a mode change (R22), so
+       tran's settling runs hold each state 4 us.
+     - Bench tran (minutes = 30); blk_bias and tran print the settling times.
    * - R14
      - k and delta limits are inclusive at 1.0, so rounding could pass a tie.
      - Minor
@@ -120,10 +119,9 @@ run on the extracted core.
    * - R15
      - The boost multiplies M1's gate-source swing by 1 + A, so IIP3 sits near -14 to -16 dBm.
      - Minor
-     - None: a stretch row, printed unmet with its figure. The transistors read -8.91 dBm (HG, code 4,
-       tt, extracted). The model's third-order analysis gives -9.82 dBm at code 4 and puts 78% of the
-       third-order product in the buffer M5 and 5% in M1, so the boost's swing on M1 does not set it.
-       The model's 1 dB input compression is -8.70 dBm (HG, code 4), set by M3b's headroom.
+     - None: a stretch row, printed unmet with its figure. The transistors read -9.42 dBm (HG, code 4,
+       tt, extracted). The model's third-order analysis gives -8.79 dBm at code 4 and puts 72% of the
+       third-order product in the buffer M5 and 6% in M1, so the boost's swing on M1 does not set it.
      - Row iip3 (bench iip3); the model's IIP3 in ``doc/records.md`` (``make records``, bench
        distortion).
    * - R16
@@ -183,9 +181,10 @@ run on the extracted core.
    * - R22
      - The mode change stepped RFOUT by 92 mV and took about 230 ns.
      - Moderate
-     - Stated as a blanking time: 1.3 us after power-up and 0.9 us after a mode change. The step on
-       RFOUT is 13 to 32 mV.
-     - Bench tran prints settle_up_ns, settle_mode_ns and mode_step_mv.
+     - Stated as a blanking time: 1.6 us after power-up and 1.3 us after a mode change. The step on
+       RFOUT is 12 to 28 mV.
+     - Bench tran prints settle_up_hg_ns, settle_up_lp_ns, settle_hg_to_lp_ns, settle_lp_to_hg_ns and
+       mode_step_mv.
    * - R23
      - Comments and notes claimed figures that the circuit did not measure.
      - Moderate
@@ -254,6 +253,12 @@ run on the extracted core.
    * - S3
      - HG S21 read 11.68 dB at ff, 1.08 V and 85 C without pads, unseen because no corner paired ff or
        tt with 1.08 V.
-     - Serious
+     - Moderate
      - M5 carries 14% more current in HG (RF5HG).
-     - Row s21_hg_low_supply (bench hg, extracted, 0 and 100 fF pads).
+     - Row s21_hg_low_supply (bench hg, 0 and 100 fF pads).
+   * - S4
+     - Settling timed against a moving current: 1.24 us read for 1.51 us at ss_hot power-up; LP to HG
+       untimed.
+     - Moderate
+     - States held 4 us, settled over their last 0.4 us, both directions timed; blanking 1.6 and 1.3 us.
+     - Bench tran, five corners.

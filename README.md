@@ -31,32 +31,35 @@ nf_hg_mismatch, from `signoff run signoff/peak_null.toml`. The core (lna_core) i
 extracted layout, and lna_buf and lna_bias from their schematics, so the source column says
 "extracted". The table is typed out by
 `build/venv/bin/python -m peaknull.results build/signoff/peak_null/report.json` from that run's report.
-Rows from cx_max down to pins_open_code are the project's own; the stretch rows gate nothing. The unmet
-rows stand in `signoff/pending` with their attempts. The datasheet, `doc/datasheet.md`, gives the same
+Rows from s21_hg_low_supply down to pins_open_code are the project's own; the stretch rows gate
+nothing. s21_hg_low_supply runs each corner's process and passives at 1.08 V and 85 C, where HG gain
+is least, and takes the worse of 0 and 100 fF pads, so its "at" column names the corner with that
+supply and temperature. The unmet rows stand in `signoff/pending` with their attempts. The datasheet, `doc/datasheet.md`, gives the same
 rows with the rest of the part's description.
 
 | row | worst figure | limit | at | source | verdict |
 |---|---|---|---|---|---|
-| s21_hg | 12.68 dB | at least 12 | ss_hot | extracted | met |
-| nf_hg | 4.699 dB | at most 5 | ff_hot | extracted | met |
-| nf_hg_mismatch | 4.042 dB | at most 5 | tt sample 26 | extracted | met |
+| s21_hg | 13.38 dB | at least 12 | ss_hot | extracted | met |
+| nf_hg | 4.672 dB | at most 5 | ff_hot | extracted | met |
+| nf_hg_mismatch | 4.016 dB | at most 5 | tt sample 26 | extracted | met |
 | s11_hg | -10.28 dB | at most -8 | ss_cold | extracted | met |
-| k_hg | 7.967 | at least 1 | ff_cold | extracted | met |
-| delta_hg | 0.6362 | at most 1 | ss_hot | extracted | met |
+| k_hg | 7.792 | at least 1 | ff_cold | extracted | met |
+| delta_hg | 0.6281 | at most 1 | ss_hot | extracted | met |
 | s21_lp | 7.378 dB | at least 8 | ss_hot | extracted | unmet |
 | nf_lp | 6.301 dB | at most 6.5 | ss_hot | extracted | met |
 | s11_lp | -11.71 dB | at most -8 | ss_cold | extracted | met |
 | k_lp | 13.59 | at least 1 | ff_cold | extracted | met |
 | delta_lp | 0.708 | at most 1 | ss_hot | extracted | met |
-| power_hg | 12.73 mW | at most 14 | tt | extracted | met |
-| power_lp | 6.915 mW | at most 7 | tt | extracted | met |
-| function_tt | 18.25 dB | at least 12 | tt | extracted | met |
-| function | 16.26 dB | at least 12 | ss_hot | extracted | met |
-| quiet | 1.516e-05 mV | at most 1 | ss_hot | extracted | met |
+| power_hg | 13.3 mW | at most 14 | tt | extracted | met |
+| power_lp | 6.895 mW | at most 7 | tt | extracted | met |
+| function_tt | 18.92 dB | at least 12 | tt | extracted | met |
+| function | 16.94 dB | at least 12 | ss_hot | extracted | met |
+| quiet | 1.651e-05 mV | at most 1 | ss_hot | extracted | met |
 | model_nf | 0.064 dB | at most 0.5 | ss_hot | extracted | met |
-| cx_max | 0.05274 pF | at most 0.45 | ff_hot | extracted | met |
+| s21_hg_low_supply | 12.4 dB | at least 12 | ff_cold temp=85 vdd=1.08 | extracted | met |
+| cx_max | 0.05412 pF | at most 0.45 | ff_hot | extracted | met |
 | gx_min | 10.87 mS | at least 18 | ss_hot | extracted | unmet |
-| balance_hg | 0.4959 | at most 0.1 | ss_hot | extracted | unmet |
+| balance_hg | 0.4962 | at most 0.1 | ss_hot | extracted | unmet |
 | replica_m1 | 0.04518 V | at most 0.1 | ff_hot | extracted | met |
 | replica_m2 | 0.06079 V | at most 0.1 | ff_cold | extracted | met |
 | replica_m3b | 0.01291 V | at most 0.1 | ff_hot | extracted | met |
@@ -65,14 +68,14 @@ rows with the rest of the part's description.
 | trim_ratio_lp | 1.561 | at least 1.5833, at most 1.75 | ff_hot | extracted | unmet |
 | bias_margin | 0.05471 V | at least 0.05 | ff_hot | extracted | met |
 | code_pulls | 1.917 uA | at most 5 | ff_cold | extracted | met |
-| sum_margin | 0.1546 V | at least 0.15 | ss_cold | extracted | met |
+| sum_margin | 0.1549 V | at least 0.15 | ss_cold | extracted | met |
 | trim_law | 0.1613 units | at most 1 | ff_hot | extracted | met |
 | model_rho_monotonic | 1 | at least 1 | tt | extracted | met |
 | trim_monotonic | 1 | at least 1 | tt | extracted | met |
 | pins_open_mode | 1 | at least 1 | tt | extracted | met |
 | pins_open_code | 4 | at least 4, at most 4 | tt | extracted | met |
-| iip3 (stretch) | -8.91 dBm | at least -8 | tt | extracted | unmet |
-| nf_4g (stretch) | 3.176 dB | at most 4 | tt | extracted | met |
+| iip3 (stretch) | -9.42 dBm | at least -8 | tt | extracted | unmet |
+| nf_4g (stretch) | 3.163 dB | at most 4 | tt | extracted | met |
 
 hg and lp report every figure at the code that the model picks for the corner and mode (below), and
 print the transistor search's code beside it (search_code). Both take the code whose |rho| at 4 GHz is
@@ -82,11 +85,11 @@ over 2 to 6 GHz, from the same run.
 
 | corner | HG code, model / search | HG rho | HG NF after / before trim | LP code, model / search | LP rho | LP NF after / before trim |
 |---|---|---|---|---|---|---|
-| tt | 7 / 7 | 0.61 at -67 deg | 3.89 / 4.12 dB | 7 / 7 | 0.40 at -43 deg | 5.22 / 5.59 dB |
-| ss_hot | 7 / 7 | 0.50 at -61 deg | 4.60 / 4.80 dB | 7 / 7 | 0.37 at -42 deg | 6.30 / 6.71 dB |
-| ss_cold | 7 / 7 | 0.56 at -64 deg | 3.26 / 3.44 dB | 7 / 7 | 0.40 at -42 deg | 4.48 / 4.84 dB |
-| ff_cold | 7 / 7 | 0.71 at -72 deg | 3.35 / 3.56 dB | 7 / 7 | 0.44 at -44 deg | 4.32 / 4.63 dB |
-| ff_hot | 7 / 7 | 0.63 at -70 deg | 4.70 / 4.97 dB | 7 / 7 | 0.41 at -44 deg | 5.93 / 6.28 dB |
+| tt | 7 / 7 | 0.60 at -67 deg | 3.87 / 4.10 dB | 7 / 7 | 0.40 at -43 deg | 5.22 / 5.59 dB |
+| ss_hot | 7 / 7 | 0.50 at -61 deg | 4.57 / 4.77 dB | 7 / 7 | 0.37 at -42 deg | 6.30 / 6.71 dB |
+| ss_cold | 7 / 7 | 0.56 at -64 deg | 3.25 / 3.42 dB | 7 / 7 | 0.40 at -42 deg | 4.48 / 4.84 dB |
+| ff_cold | 7 / 7 | 0.71 at -72 deg | 3.33 / 3.54 dB | 7 / 7 | 0.44 at -44 deg | 4.32 / 4.63 dB |
+| ff_hot | 7 / 7 | 0.63 at -70 deg | 4.67 / 4.94 dB | 7 / 7 | 0.41 at -44 deg | 5.93 / 6.28 dB |
 
 On the extracted core |rho| sits at 0.50 to 0.71 in HG, so the model and the search pick code 7 at
 every corner and in every mismatch sample, and the balance row is missed. The extraction's loads on d2
@@ -124,7 +127,7 @@ wiring and the lumped inductors, all printed at every code in the amplifier's ow
 The `model` bench runs hg's and lp's decks with these probes, picks the code from the model and
 compares the model with the transistors at that code. Over the five corners the model's noise figure at
 4 GHz is within 0.064 dB of the extracted transistors (row model_nf, at most 0.5 dB), and its S21 at 2, 4
-and 6 GHz within 0.25 dB. The project row model_rho_monotonic holds that every code step raises the
+and 6 GHz within 0.24 dB. The project row model_rho_monotonic holds that every code step raises the
 model's |rho| in both modes, by the trim law that it reads from M2's current.
 
 The hg and lp benches carry the same probes, so every mismatch sample is judged at the pick of a model
@@ -144,24 +147,28 @@ transistor two-tone run checks.
 
 ### Blanking after power-up and mode change
 
-MODE and CODE are static pins. The bias settles within 1.3 us after the supply and IREF reach their
-levels, and within 0.9 us after a change of MODE and CODE; the output is not valid in between. The
-tran bench measures 0.94 to 1.24 us after power-up and 0.60 to 0.86 us after the mode change (supply
-current within 1% of its settled value, RFOUT within 1% of its step), with a step of 11 to 26 mV on
-RFOUT, over the five corners of the same run.
+MODE and CODE are static pins. The output must be blanked for 1.6 us after the supply and IREF reach
+their levels and for 1.3 us after a change of MODE and CODE, while the bias settles. Over the five
+corners of the same run the tran bench measures 0.94 to 1.51 us after power-up in HG and 0.90 to
+1.45 us in LP, 0.65 to 1.12 us from HG at code 7 to LP at code 0 and 0.74 to 1.22 us back, the
+slowest at ss_hot. Each time is taken to a supply current within 1% of its settled value, the mean
+over 3.6 to 4.0 us after the step. The mode change puts a step of 12 to 28 mV on RFOUT, which comes within
+1% of its peak in 8.5 ns.
 
 ### What the logs show
 
 Every run keeps ngspice's log in its folder under `build/signoff/` (hg.log and lp.log for the command
-benches, run.log for the decks). Each operating point of the hg and lp benches starts with dynamic gmin
-stepping, which completes every time, at every corner and in every mismatch sample; the benches print
-the count of such lines as log_gmin_lines. Some operating points print OSDI debug warnings from the
-rppd models, that a terminal-to-body voltage exceeds the model's vmax, on resistors whose body sits at VSS while the resistor sits near VDD (the
-core's loads and gate-bias resistors, xbuf.xrf and xbuf.xrg5, and the bias block's). In the sign-off run
-the hg bench prints 108 such lines at tt (all in the noise run at code 7), 20 at ss_hot and 175 at
-ff_cold, and the lp bench 170 at ff_cold; the other corners print none. The benches print their count
-as log_warning_lines. They were not traced further. The model's noise figure agrees with the
-transistors of those runs within 0.064 dB (bench model).
+benches, run.log for the decks). Many operating points of the hg and lp benches start with dynamic gmin
+stepping (56 times in most runs, none in LP at ff_hot), and it completes every time it starts, at every
+corner and in every mismatch sample; the benches print the count of such lines as log_gmin_lines. Some
+operating points print OSDI debug warnings from the rppd models, that a terminal-to-body voltage exceeds
+the model's vmax, on resistors whose body sits at VSS while the resistor sits near VDD (the core's loads
+and gate-bias resistors, xbuf.xrf and xbuf.xrg5, and the bias block's). In the sign-off run the hg bench
+prints 159 such lines at tt, 2 at ss_hot and 168 at ff_cold, and the lp bench 110 at tt and 648 at
+ss_hot; the other corners print none, and the mismatch samples print 0 to 2108. They are spread over
+several of a run's analyses. The benches print their count as log_warning_lines. They were not traced
+further. The model's noise figure agrees with the transistors of those runs within 0.064 dB (bench
+model).
 
 ## Layout
 

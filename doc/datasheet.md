@@ -58,26 +58,27 @@ and ff transistors with each corner's passives, where HG gain is least.
 <!-- begin spec -->
 | row | limit | worst figure | corner | source | verdict |
 |---|---|---|---|---|---|
-| s21_hg | at least 12 | 12.68 dB | ss_hot | extracted | met |
-| nf_hg | at most 5 | 4.699 dB | ff_hot | extracted | met |
-| nf_hg_mismatch | at most 5 | 4.042 dB | tt sample 26 | extracted | met |
+| s21_hg | at least 12 | 13.38 dB | ss_hot | extracted | met |
+| nf_hg | at most 5 | 4.672 dB | ff_hot | extracted | met |
+| nf_hg_mismatch | at most 5 | 4.016 dB | tt sample 26 | extracted | met |
 | s11_hg | at most -8 | -10.28 dB | ss_cold | extracted | met |
-| k_hg | at least 1 | 7.967 | ff_cold | extracted | met |
-| delta_hg | at most 1 | 0.6362 | ss_hot | extracted | met |
+| k_hg | at least 1 | 7.792 | ff_cold | extracted | met |
+| delta_hg | at most 1 | 0.6281 | ss_hot | extracted | met |
 | s21_lp | at least 8 | 7.378 dB | ss_hot | extracted | unmet |
 | nf_lp | at most 6.5 | 6.301 dB | ss_hot | extracted | met |
 | s11_lp | at most -8 | -11.71 dB | ss_cold | extracted | met |
 | k_lp | at least 1 | 13.59 | ff_cold | extracted | met |
 | delta_lp | at most 1 | 0.708 | ss_hot | extracted | met |
-| power_hg | at most 14 | 12.73 mW | tt | extracted | met |
-| power_lp | at most 7 | 6.915 mW | tt | extracted | met |
-| function_tt | at least 12 | 18.25 dB | tt | extracted | met |
-| function | at least 12 | 16.26 dB | ss_hot | extracted | met |
-| quiet | at most 1 | 1.516e-05 mV | ss_hot | extracted | met |
+| power_hg | at most 14 | 13.3 mW | tt | extracted | met |
+| power_lp | at most 7 | 6.895 mW | tt | extracted | met |
+| function_tt | at least 12 | 18.92 dB | tt | extracted | met |
+| function | at least 12 | 16.94 dB | ss_hot | extracted | met |
+| quiet | at most 1 | 1.651e-05 mV | ss_hot | extracted | met |
 | model_nf | at most 0.5 | 0.064 dB | ss_hot | model, extracted | met |
-| cx_max | at most 0.45 | 0.05274 pF | ff_hot | extracted | met |
+| s21_hg_low_supply | at least 12 | 12.4 dB | ff_cold temp=85 vdd=1.08 | extracted | met |
+| cx_max | at most 0.45 | 0.05412 pF | ff_hot | extracted | met |
 | gx_min | at least 18 | 10.87 mS | ss_hot | extracted | unmet |
-| balance_hg | at most 0.1 | 0.4959 | ss_hot | extracted | unmet |
+| balance_hg | at most 0.1 | 0.4962 | ss_hot | extracted | unmet |
 | replica_m1 | at most 0.1 | 0.04518 V | ff_hot | extracted | met |
 | replica_m2 | at most 0.1 | 0.06079 V | ff_cold | extracted | met |
 | replica_m3b | at most 0.1 | 0.01291 V | ff_hot | extracted | met |
@@ -86,14 +87,14 @@ and ff transistors with each corner's passives, where HG gain is least.
 | trim_ratio_lp | at least 1.5833, at most 1.75 | 1.561 | ff_hot | extracted | unmet |
 | bias_margin | at least 0.05 | 0.05471 V | ff_hot | extracted | met |
 | code_pulls | at most 5 | 1.917 uA | ff_cold | extracted | met |
-| sum_margin | at least 0.15 | 0.1546 V | ss_cold | extracted | met |
+| sum_margin | at least 0.15 | 0.1549 V | ss_cold | extracted | met |
 | trim_law | at most 1 | 0.1613 units | ff_hot | extracted | met |
 | model_rho_monotonic | at least 1 | 1 | tt | model, extracted | met |
 | trim_monotonic | at least 1 | 1 | tt | extracted | met |
 | pins_open_mode | at least 1 | 1 | tt | extracted | met |
 | pins_open_code | at least 4, at most 4 | 4 | tt | extracted | met |
-| iip3 (stretch) | at least -8 | -8.91 dBm | tt | extracted | unmet |
-| nf_4g (stretch) | at most 4 | 3.176 dB | tt | extracted | met |
+| iip3 (stretch) | at least -8 | -9.42 dBm | tt | extracted | unmet |
+| nf_4g (stretch) | at most 4 | 3.163 dB | tt | extracted | met |
 <!-- end spec -->
 
 ## Noise figure before and after trim
@@ -104,11 +105,11 @@ The model and the transistor search pick the same code at every corner and in ev
 <!-- begin noise -->
 | mode | corner | model's code | search's code | worst NF before trim (code 4) | worst NF after trim | NF after trim at 4 GHz |
 |---|---|---|---|---|---|---|
-| HG | tt | 7 | 7 | 4.122 dB | 3.892 dB | 3.176 dB |
-| HG | ss_hot | 7 | 7 | 4.795 dB | 4.599 dB | 3.899 dB |
-| HG | ss_cold | 7 | 7 | 3.436 dB | 3.263 dB | 2.686 dB |
-| HG | ff_cold | 7 | 7 | 3.562 dB | 3.348 dB | 2.628 dB |
-| HG | ff_hot | 7 | 7 | 4.971 dB | 4.699 dB | 3.795 dB |
+| HG | tt | 7 | 7 | 4.100 dB | 3.870 dB | 3.163 dB |
+| HG | ss_hot | 7 | 7 | 4.770 dB | 4.574 dB | 3.884 dB |
+| HG | ss_cold | 7 | 7 | 3.419 dB | 3.247 dB | 2.677 dB |
+| HG | ff_cold | 7 | 7 | 3.543 dB | 3.329 dB | 2.619 dB |
+| HG | ff_hot | 7 | 7 | 4.943 dB | 4.672 dB | 3.781 dB |
 | LP | tt | 7 | 7 | 5.593 dB | 5.219 dB | 4.663 dB |
 | LP | ss_hot | 7 | 7 | 6.713 dB | 6.301 dB | 5.518 dB |
 | LP | ss_cold | 7 | 7 | 4.839 dB | 4.483 dB | 3.932 dB |
@@ -141,11 +142,11 @@ at the same code:
 <!-- begin model -->
 | mode | corner | code | NF at 4 GHz, model / transistors | S21 at 2, 4, 6 GHz, model | S21 at 2, 4, 6 GHz, transistors |
 |---|---|---|---|---|---|
-| HG | tt | 7 | 3.144 / 3.176 dB | 13.88, 18.57, 17.63 dB | 13.85, 18.49, 17.78 dB |
-| HG | ss_hot | 7 | 3.835 / 3.899 dB | 12.77, 16.89, 15.23 dB | 12.68, 16.76, 15.25 dB |
-| HG | ss_cold | 7 | 2.647 / 2.686 dB | 14.75, 19.12, 17.72 dB | 14.71, 19.05, 17.78 dB |
-| HG | ff_cold | 7 | 2.601 / 2.628 dB | 14.75, 19.97, 19.66 dB | 14.73, 19.91, 19.91 dB |
-| HG | ff_hot | 7 | 3.768 / 3.795 dB | 12.86, 17.91, 17.34 dB | 12.84, 17.85, 17.55 dB |
+| HG | tt | 7 | 3.131 / 3.163 dB | 14.60, 19.25, 18.26 dB | 14.57, 19.17, 18.40 dB |
+| HG | ss_hot | 7 | 3.820 / 3.884 dB | 13.47, 17.54, 15.83 dB | 13.38, 17.42, 15.86 dB |
+| HG | ss_cold | 7 | 2.637 / 2.677 dB | 15.45, 19.79, 18.33 dB | 15.41, 19.71, 18.39 dB |
+| HG | ff_cold | 7 | 2.592 / 2.619 dB | 15.46, 20.65, 20.28 dB | 15.44, 20.58, 20.52 dB |
+| HG | ff_hot | 7 | 3.754 / 3.781 dB | 13.56, 18.57, 17.94 dB | 13.54, 18.51, 18.16 dB |
 | LP | tt | 7 | 4.652 / 4.663 dB | 10.33, 12.25, 9.75 dB | 10.32, 12.22, 9.66 dB |
 | LP | ss_hot | 7 | 5.498 / 5.518 dB | 8.93, 10.34, 7.45 dB | 8.91, 10.30, 7.38 dB |
 | LP | ss_cold | 7 | 3.922 / 3.932 dB | 11.14, 12.68, 9.89 dB | 11.12, 12.64, 9.83 dB |
@@ -169,17 +170,18 @@ Idle supply power at tt and code 7, the highest current, with IREF's source coun
 <!-- begin power -->
 | mode | supply power at tt |
 |---|---|
-| HG | 12.728 mW |
-| LP | 6.915 mW |
+| HG | 13.298 mW |
+| LP | 6.895 mW |
 <!-- end power -->
 
 ## Settling
 
-MODE and CODE are static pins. After the supply and IREF reach their levels the bias settles within
-0.94 to 1.24 us, and after a change of MODE and CODE within 0.60 to 0.86 us, over the five corners
-(supply current within 1% of its settled value, RFOUT within 1% of its step; bench tran). The output
-must be blanked for 1.3 us after power-up and 0.9 us after a mode change. The mode change puts a step
-of 11 to 26 mV on RFOUT.
+MODE and CODE are static pins. The output must be blanked for 1.6 us after the supply and IREF reach
+their levels and for 1.3 us after a change of MODE and CODE, while the bias settles. Over the five
+corners the supply current comes within 1% of its settled value (the mean over 3.6 to 4.0 us after the
+step) in 0.94 to 1.51 us after power-up in HG and 0.90 to 1.45 us in LP, in 0.65 to 1.12 us from HG at
+code 7 to LP at code 0, and in 0.74 to 1.22 us back, the slowest at ss_hot (bench tran). The mode
+change puts a step of 12 to 28 mV on RFOUT, which comes within 1% of its peak in 8.5 ns.
 
 ## Linearity
 

@@ -248,7 +248,8 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
   and LP is unchanged. The new row s21_hg_low_supply holds HG S21 at 1.08 V and 85 C at each corner,
   the worse of 0 and 100 fF pads. Over the twelve supply and temperature ends of tt, ss and ff the
   worst HG S21 is now 12.40 dB (ff, 1.08 V, 85 C, no pads; `signoff sim signoff/peak_null.toml hg
-  --corner tt,ss_hot,ff_hot --at vdd=1.08,1.32 --at temp=-20,85`), and HG power at tt 13.24 mW (tran). The
+  --corner tt,ss_hot,ff_hot --at vdd=1.08,1.32 --at temp=-20,85`), and HG power at tt 13.24 mW (tran, in the idle
+  window that it used then). The
   two-tone IIP3 at tt, a stretch row already unmet, fell from -8.91 to -9.42 dBm with the gain. HG S21
   at the crossings ss_hot_rlow and ff_hot_lowv rose from 11.49 and 11.83 dB to 12.18 and 12.54 dB
   (`make crossings`, 100 fF pads).
@@ -277,3 +278,20 @@ These are the attempts on s21_lp after the review's repairs, lp bench on the sch
   into the input.
 - Fix: the datasheet's operating conditions state that every figure holds with no series inductance
   at VDD and VSS, and that both connections need low inductance.
+
+## Settling timed against a current still moving
+- Seen: tran took the settled supply current as the mean over 1300 to 1360 ns after power-up and 0.98
+  to 1.04 us after the mode change. At ss_hot power-up read 1.24 us, while the current came within 1%
+  of its final value only after 1.51 us, and the reference sat 2.4% under the final current (a copy of
+  the deck's stimulus held 4 us in each state, scratch runs at tt and ss_hot on the extracted core,
+  where 1 ns and 0.2 ns step limits agreed within 0.01 ns). LP to HG and LP power-up were not timed,
+  and the idle power was read in the same windows.
+- Cause: the tail of vb5's replica loop, about 0.2 us at ss_hot, runs past those windows.
+- Fix: two settling runs after the tone run in the same deck hold each state 4 us and take its
+  reference over the last 0.4 us. They time the mode change both ways with the largest code step and
+  power-up in both modes, and the idle power is read in their windows. Over the five corners
+  (`signoff run signoff/peak_null.toml`, extracted core) the bias settles in 0.94 to 1.51 us after
+  power-up in HG, 0.90 to 1.45 us in LP, 0.65 to 1.12 us from HG to LP and 0.74 to 1.22 us back, so the
+  blanking times are 1.6 and 1.3 us (from 1.3 and 0.9 us). HG power at tt reads 13.30 mW and LP
+  6.895 mW in the settled windows, against 13.24 and 6.915 mW in the old ones (`signoff sim
+  signoff/peak_null.toml tran --corner tt` with the old deck on the same circuit).

@@ -68,18 +68,18 @@ The table is typed out by `make datasheet-tables` from that run (extracted core,
 
 | mode | corner | code | NF at 4 GHz, model / transistors | S21 at 2, 4, 6 GHz, model | S21 at 2, 4, 6 GHz, transistors |
 |---|---|---|---|---|---|
-| HG | tt | 7 | 3.144 / 3.176 dB | 13.88, 18.57, 17.63 dB | 13.85, 18.49, 17.78 dB |
-| HG | ss_hot | 7 | 3.835 / 3.899 dB | 12.77, 16.89, 15.23 dB | 12.68, 16.76, 15.25 dB |
-| HG | ss_cold | 7 | 2.647 / 2.686 dB | 14.75, 19.12, 17.72 dB | 14.71, 19.05, 17.78 dB |
-| HG | ff_cold | 7 | 2.601 / 2.628 dB | 14.75, 19.97, 19.66 dB | 14.73, 19.91, 19.91 dB |
-| HG | ff_hot | 7 | 3.768 / 3.795 dB | 12.86, 17.91, 17.34 dB | 12.84, 17.85, 17.55 dB |
+| HG | tt | 7 | 3.131 / 3.163 dB | 14.60, 19.25, 18.26 dB | 14.57, 19.17, 18.40 dB |
+| HG | ss_hot | 7 | 3.820 / 3.884 dB | 13.47, 17.54, 15.83 dB | 13.38, 17.42, 15.86 dB |
+| HG | ss_cold | 7 | 2.637 / 2.677 dB | 15.45, 19.79, 18.33 dB | 15.41, 19.71, 18.39 dB |
+| HG | ff_cold | 7 | 2.592 / 2.619 dB | 15.46, 20.65, 20.28 dB | 15.44, 20.58, 20.52 dB |
+| HG | ff_hot | 7 | 3.754 / 3.781 dB | 13.56, 18.57, 17.94 dB | 13.54, 18.51, 18.16 dB |
 | LP | tt | 7 | 4.652 / 4.663 dB | 10.33, 12.25, 9.75 dB | 10.32, 12.22, 9.66 dB |
 | LP | ss_hot | 7 | 5.498 / 5.518 dB | 8.93, 10.34, 7.45 dB | 8.91, 10.30, 7.38 dB |
 | LP | ss_cold | 7 | 3.922 / 3.932 dB | 11.14, 12.68, 9.89 dB | 11.12, 12.64, 9.83 dB |
 | LP | ff_cold | 7 | 3.897 / 3.903 dB | 11.62, 14.04, 11.92 dB | 11.61, 14.01, 11.82 dB |
 | LP | ff_hot | 7 | 5.375 / 5.404 dB | 9.61, 11.96, 9.77 dB | 9.59, 11.92, 9.65 dB |
 
-The worst difference in the noise figure at 4 GHz is 0.064 dB (HG, ss_hot), and in S21 0.25 dB (HG, ff_cold,
+The worst difference in the noise figure at 4 GHz is 0.064 dB (HG, ss_hot), and in S21 0.24 dB (HG, ff_cold,
 6 GHz). Both modes pick code 7 at every corner, as the transistor search does.
 
 ## What the model shows
