@@ -24,7 +24,7 @@ run on the extracted core.
      - Shunt peaking on RL2 (3 nH) and RL1 (2.5 nH), and a 4 nH choke on M5's drain, lumped at the top
        level. Coupling caps sized from the measured dividers (0.90 to 0.96, budget at tt), A taken
        with ro2. HG S21 is 13.66 dB and LP S21 8.66 dB at ss_hot, their worst corners. Extracted, with
-       RL1's peaking at 3.75 nH and the choke at 3.2 nH: HG S21 12.68 dB and LP S21 7.38 dB at ss_hot,
+       RL1's peaking at 3.75 nH and the choke at 3.2 nH: HG S21 13.38 dB and LP S21 7.38 dB at ss_hot,
        LP unmet and listed in ``signoff/pending``.
      - Rows s21_hg and s21_lp at every corner (benches hg, lp); the S21 budget in ``doc/budget.md``
        (benches budget, budget_lp).
@@ -145,7 +145,7 @@ run on the extracted core.
        ld5. HG S21 at ss_hot was 13.66 dB on the schematic. The core is now drawn and extracted (S1),
        and the extraction carries the MIM plates of Cd, Cb, C3 and C3a; Cb, C3 and C3a have their
        Metal5 plates on the gates. Extracted wiring is 61 fF on x, 16 fF on d1, 66 fF on d2 and 36 fF
-       on sum against 51, 14, 32 and 10 fF estimated. HG S21 at ss_hot is 12.68 dB, extracted. The
+       on sum against 51, 14, 32 and 10 fF estimated. HG S21 at ss_hot is 13.38 dB, extracted. The
        buffer's MIMs stay in the wire loads of lna_buf.
      - Row s21_hg at ss_hot (bench hg, extracted); bench wires of ``signoff/lna_core.toml``.
    * - R18
@@ -209,8 +209,8 @@ run on the extracted core.
      - Minor
      - Not a fault of the benches: each mismatch sample picks its code inside its own ngspice run.
        The model's probes are ``op`` and ``print`` lines in the same run, with no element added, so
-       each sample's model parameters come from the sample's own netlist and draws. nf_hg_mismatch
-       reads 4.042 dB at sample 26 both before the probes were added and with them.
+       each sample's model parameters come from the sample's own netlist and draws. When the probes were
+       added, nf_hg_mismatch read the same at its worst sample with and without them.
      - Row nf_hg_mismatch (30 seeds).
    * - R27
      - The 3 dB pad's figures.

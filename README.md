@@ -281,8 +281,8 @@ mismatch, `make crossings` runs the block benches and hg and lp at the crossings
 types out `doc/peaking.md`, and `make budget` types out `doc/budget.md`.
 
 `make records` (outside CI) runs `benches/records/records.toml`: the model's S21 and noise figure
-against code at the five corners, the model's IIP3 and compression at tt beside the transistors'
-two-tone figure, and a Touchstone file for each mode at the five corners into
+against code at the five corners, the model's HG IIP3 at tt beside the transistors' two-tone
+figure, and a Touchstone file for each mode at the five corners into
 `build/records/touchstone/`, and types out `doc/records.md`. Each Touchstone file holds the amplifier
 with its 100 fF pads between the 50-ohm ports from 0.1 to 20 GHz in 0.1 GHz steps (version 1, S in RI),
 and the noise parameters on the same grid, at the model's code (or at the code given by
