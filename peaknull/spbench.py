@@ -40,7 +40,6 @@ def deck(mode, header, netlist, temp, probes=None):
         lines += [
             f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
             "alterparam zport=50", "alterparam rseries=1m", "alterparam ain=1", "alterparam atest=0",
-            f"alterparam cpad={PAD}",
             "reset",
             *(probes(code) if probes else []),
             f"sp dec 40 {STABILITY[0]:g} {STABILITY_STOP:g}",
